@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was built, by reviewers who had only the specification and the plan.
+They worked concrete cases by hand and with small numeric models, and reported only faults that they could show.
+A second review of the plan added three cases (13 to 15).
+The table gives each failing case, its severity, the fix or the reason for none, and the row or run that covers it.
+Rows are those of the specification's sign-off configuration; "bench" names a bench of that configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - vgh was set by a fixed iref through an rppd resistor, so it followed the resistor's corner spread. At the slow corners the regulator sat in dropout, vgh followed vdd, and a 60 mV step moved the fine line by up to 5 degrees.
+     - serious
+     - The host makes iref as its bandgap voltage across an rppd resistor, and the gate rail turns it back into vgh = 1.0 V through rppd and a 1:3 ratio of rppd units, so vgh depends on resistor ratios only. The error amplifier's input sits near 0.33 V.
+     - supply_phase, supply_gain and gate_rail_stability at every corner; the gate_rail bench prints vgh and its headroom
+   * - 2
+     - With Ron Coff of 300 to 400 fs, an on/off ratio of 2 gives each on unit a Q near 3.6, and the plan's line reached 77 degrees at tt and 64 at ss_hot while losing 11 to 13 dB.
+     - serious
+     - The unit switch was measured first (Switch measurement, in this manual) and the line sized from it, with a ratio near 1.7 and a budget of -12 dB at tt for code 15.
+     - fine_range at every corner; the switch record
+   * - 3
+     - One cascode cell gives at most about 8.4 dB at ss_hot with K above 1, so the worst state of the chain came to -12 to -17 dB there.
+     - serious
+     - The gain stage has two identical cascode cells, about 12 mW in all.
+     - s21_worst at every corner, power
+   * - 4
+     - With coarse errors of +10 and -8 degrees a 90 degree fine range left an 18 degree hole in the turn at the worst corner, and the turn row ran at tt only.
+     - major
+     - A second turn row holds the 12 degree gap at every corner, with the coarse bits budgeted at +-6 degrees and the fine range at 95 degrees.
+     - turn_typical, turn_corners
+   * - 5
+     - A transmission gate cannot settle a tester pin of tens of pF in one tester cycle, and from 1.08 V at ss_cold it passes no level near 0.5 V.
+     - major
+     - An emitter follower in the vcc domain, enabled by test_en, drives atest. The transient is judged at the detector output and the pin path at DC under 20 pF and 1 Mohm.
+     - test_mode at every corner
+   * - 6
+     - The fine steps depend on the standing wave that bit90 sets, which changes with code[4], and the mismatch bench ran with the coarse bits at 0 only.
+     - major
+     - The fine bench runs the 16 fine codes under each of the four coarse states, and bit90's input reflection is budgeted under 0.2.
+     - fine_step_max_mismatch, fine_step_min_mismatch
+   * - 7
+     - The model's single-frequency Y two-ports hold negative capacitances, so a transient of the 64-code sweep would diverge.
+     - major
+     - The 64-code sweep cascades each code's complex gain from the model's tables at DC and feeds the detector's transfer with it. The two-ports serve AC only.
+     - model_agreement (the model is not built yet and stands on the pending list)
+   * - 8
+     - The lumped branch-line hybrid loses about 1.3 dB a pass with Q = 15 coils, so bit180 loses 5.4 to 6.4 dB.
+     - major
+     - Budget of -5.5 dB at tt and -6.5 dB at the worst corner, with the hybrid's capacitors tuned for equal loss in both states.
+     - s21_worst
+   * - 9
+     - At ss_cold the lower transistor of a cascode has at most 0.45 V, and at ff_cold the bare cascode has K below 1 near 100 to 140 GHz.
+     - major
+     - The cascode base comes from vcc through a decoupled resistor that drops under 30 mV, and stabilisation is placed across the output.
+     - gain_stage_stability at every corner; the gain_stage bench prints the lower transistor's Vce
+   * - 10
+     - Through a realistic coupling capacitor an emitter-follower detector gives only 0.3 to 0.8 mV/dB at -20 dBm.
+     - major
+     - The rectified change is amplified by a resistor ratio and referred to a matched replica that carries no RF.
+     - detector_slope at every corner
+   * - 11
+     - bit180 loses the same in both states, so a stuck 180 degree control moves the detector reading by well under 1 dB and the amplitude-only test passes the part.
+     - minor
+     - None in this mode. The datasheet states the limit, and a phase-aware test mode is left for later.
+     - none
+   * - 12
+     - The plan said a 60 mV gate step moves the gain by 0.5 dB. It moves it by 0.15 to 0.26 dB but the phase at code 15 by 3.4 to 4.4 degrees, so phase binds.
+     - minor
+     - The reasoning was corrected. The fix of case 1 stands.
+     - supply_phase
+   * - 13
+     - A top level that connects the sequencer's fine outputs to the line in reverse order passes every row: the AC benches set the switch controls directly, the logic bench sees only the sequencer, and fine codes 0 and 15 read the same reversed. The same holds for swapped coarse bits.
+     - major
+     - The testmode bench passes the six one-hot codes through the sequencer with test_en low and requires each switch control of the chain to carry exactly the bit that the chain bench applies for that code.
+     - test_mode (its one-hot part, printed as onehot_errors)
+   * - 14
+     - The tester cannot know the zero level of atest. A 1 mV offset between detector and replica, amplified by the resistor ratio, is as large as the signal of the weakest state, and the bench used a transfer with no offset.
+     - major
+     - The test procedure takes a tone-off reading with test_en high before the first tck edge, and each code is judged by its difference from that reading. The testmode bench does the same.
+     - test_mode
+   * - 15
+     - Magic writes the extracted switch without rfmode=1, so the kit's default of rfmode=0 applies, and every binding row taken on the extracted core would run on switches without their gate and substrate networks.
+     - major
+     - The line core is not drawn yet. When it is, the build sets rfmode=1 on every extracted RF switch and fails where one lacks it. The rule stands in the layout's description and on the pending list.
+     - pending (layout not drawn)

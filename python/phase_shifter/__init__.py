@@ -1,0 +1,1 @@
+"""Measurements of the 140 GHz phase shifter from ngspice output."""

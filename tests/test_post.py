@@ -1,0 +1,106 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from phase_shifter import post
+from phase_shifter.wrdata import MeasurementError, read_blocks
+
+CASES = Path(__file__).parent / "cases"
+NAMES = ["frequency", "state", "s_1_1", "s_1_1", "s_2_1", "s_2_1", "s_1_2", "s_1_2", "s_2_2", "s_2_2"]
+
+
+def write_states(path, s21_of, hz=(130e9, 140e9, 150e9), s11=0.1, key="state", count=64, extra=None):
+    """One block per state, as ngspice's wrdata writes them with appendwrite."""
+    lines = []
+    for state in range(count):
+        names = [*NAMES[:1], key, *NAMES[2:]] + ([extra[0]] if extra else [])
+        lines.append(" ".join(f"{name:<15}" for name in names))
+        for f in hz:
+            s21 = s21_of(state, f)
+            row = [f, state, s11, 0.0, s21.real, s21.imag, s21.real, s21.imag, s11, 0.0] + ([extra[1]] if extra else [])
+            lines.append(" ".join(f"{value: .8e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def linear_chain(state, f, step=6.5, loss_db=-3.0):
+    coarse, fine = divmod(state, 16)
+    lag = (90 * coarse + step * fine) * f / 140e9
+    return 10 ** ((loss_db - 0.2 * fine) / 20) * np.exp(-1j * np.radians(lag))
+
+
+def test_chain_figures(tmp_path):
+    write_states(tmp_path / "chain.dat", linear_chain)
+    figures = post.chain(tmp_path)
+    assert figures["fine_range_deg"] == pytest.approx(97.5)
+    assert figures["fine_step_max_deg"] == pytest.approx(6.5)
+    assert figures["fine_step_min_deg"] == pytest.approx(6.5)
+    assert figures["turn_gap_deg"] == pytest.approx(6.5)
+    assert figures["s21_min_db"] == pytest.approx(-6.0)
+    assert figures["gain_spread_db"] == pytest.approx(3.0)
+    assert figures["s11_max_db"] == pytest.approx(-20.0)
+    assert figures["fine_range_band_deg"] == pytest.approx(97.5 * 130 / 140)
+
+
+def test_chain_refuses_states_out_of_order(tmp_path):
+    write_states(tmp_path / "chain.dat", linear_chain, count=63)
+    with pytest.raises(MeasurementError):
+        post.chain(tmp_path)
+
+
+def test_chain_without_140_ghz(tmp_path):
+    write_states(tmp_path / "chain.dat", linear_chain, hz=(130e9, 135e9, 150e9))
+    with pytest.raises(MeasurementError):
+        post.chain(tmp_path)
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert post.main(["fine", str(tmp_path)]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_unknown_bench_fails():
+    assert post.main(["nokit"]) == 2
+
+
+def test_garbled_number_fails():
+    with pytest.raises(MeasurementError, match="unreadable"):
+        read_blocks(CASES / "garbled.dat")
+
+
+def test_short_row_fails():
+    with pytest.raises(MeasurementError, match="columns"):
+        read_blocks(CASES / "short_row.dat")
+
+
+def test_complex_columns_and_blocks(tmp_path):
+    write_states(tmp_path / "two.dat", lambda state, f: complex(state, -1), count=2)
+    blocks = read_blocks(tmp_path / "two.dat")
+    assert len(blocks) == 2
+    assert blocks[1]["s_2_1"] == pytest.approx([1 - 1j] * 3)
+    assert blocks[0]["state"] == pytest.approx([0, 0, 0])
+
+
+def test_supply_figures(tmp_path):
+    lines = []
+    for setting, (phase, gain) in enumerate([(0, 0), (1.2, 0.1), (-0.4, -0.25)]):
+        for state in range(64):
+            lines.append(" ".join(f"{name:<15}" for name in ["frequency", "setting", "state", *NAMES[2:]]))
+            for f in (139e9, 140e9, 141e9):
+                s21 = linear_chain(state, f) * 10 ** (gain / 20 * (state == 5)) * np.exp(-1j * np.radians(phase * (state == 9)))
+                row = [f, setting, state, 0.1, 0, s21.real, s21.imag, s21.real, s21.imag, 0.1, 0]
+                lines.append(" ".join(f"{value: .8e}" for value in row))
+    (tmp_path / "supply.dat").write_text("\n".join(lines) + "\n")
+    figures = post.supply(tmp_path)
+    assert figures["phase_shift_deg"] == pytest.approx(1.2)
+    assert figures["gain_shift_db"] == pytest.approx(0.25)
+    assert figures["phase_shift_vcc_deg"] == pytest.approx(0.4)
+
+
+def test_detector_needs_every_step(tmp_path):
+    power = np.arange(-20, -4)
+    (tmp_path / "detector.dat").write_text("power_dbm vout\n" + "\n".join(f"{p} {2.5e-3 * p + 0.4}" for p in power) + "\n")
+    assert post.detector(tmp_path)["slope_min_mv_db"] == pytest.approx(2.5)
+    (tmp_path / "detector.dat").write_text("power_dbm vout\n" + "\n".join(f"{p} {2.5e-3 * p}" for p in power[::2]) + "\n")
+    with pytest.raises(MeasurementError):
+        post.detector(tmp_path)
