@@ -90,7 +90,7 @@ C {lab_pin.sym} 1060 230 0 0 {name=l29 lab=ed}
 N 1060 180 1080 180 {lab=vss}
 C {lab_pin.sym} 1080 180 0 0 {name=l30 lab=vss}
 T {detector, sees rf} 1000 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 180 0 0 {name=C3 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 180 0 0 {name=C3 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
 N 1300 150 1300 130 {lab=ed}
 C {lab_pin.sym} 1300 130 0 0 {name=l31 lab=ed}
 N 1300 210 1300 230 {lab=vss}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 540 750 0 0 {name=l45 lab=er}
 N 540 700 560 700 {lab=vss}
 C {lab_pin.sym} 560 700 0 0 {name=l46 lab=vss}
 T {replica, its collector is out} 480 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 700 0 0 {name=C6 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 700 0 0 {name=C6 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
 N 780 670 780 650 {lab=er}
 C {lab_pin.sym} 780 650 0 0 {name=l47 lab=er}
 N 780 730 780 750 {lab=vss}
@@ -153,13 +153,13 @@ C {lab_pin.sym} 1300 650 0 0 {name=l51 lab=vsw}
 N 1300 730 1300 750 {lab=out}
 C {lab_pin.sym} 1300 750 0 0 {name=l52 lab=out}
 T {7k sets out 0.35 v below vsw at tone off} 1260 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 960 0 0 {name=C7 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 960 0 0 {name=C7 model=cap_cmim w=2.53u l=2.53u m=1 spiceprefix=X}
 N 0 930 0 910 {lab=out}
 C {lab_pin.sym} 0 910 0 0 {name=l53 lab=out}
 N 0 990 0 1010 {lab=vss}
 C {lab_pin.sym} 0 1010 0 0 {name=l54 lab=vss}
-T {output filter, 0.35 ns with r8} -40 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 960 0 0 {name=M3 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {small, so out settles in 2 ns with r8} -40 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 960 0 0 {name=M3 l=2u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
 N 280 930 280 910 {lab=tail}
 C {lab_pin.sym} 280 910 0 0 {name=l55 lab=tail}
 N 240 960 220 960 {lab=vbn}
@@ -168,4 +168,4 @@ N 280 990 280 1010 {lab=vss}
 C {lab_pin.sym} 280 1010 0 0 {name=l57 lab=vss}
 N 280 960 300 960 {lab=vss}
 C {lab_pin.sym} 300 960 0 0 {name=l58 lab=vss}
-T {tail, one copy of iref} 220 1020 0 0 0.2 0.2 {}
+T {tail, one copy of iref from four master units} 220 1020 0 0 0.2 0.2 {}

@@ -20,7 +20,7 @@ C {iopin.sym} -400 240 0 0 {name=p5 lab=vbn}
 N -400 240 -360 240 {lab=vbn}
 C {lab_pin.sym} -360 240 0 0 {name=l5 lab=vbn}
 T {bias reference} 0 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=M1 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=M1 l=2u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
 N 20 -110 20 -130 {lab=p0}
 C {lab_pin.sym} 20 -130 0 0 {name=l6 lab=p0}
 N -20 -80 -40 -80 {lab=vbn}
@@ -29,7 +29,7 @@ N 20 -50 20 -30 {lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l8 lab=vss}
 N 20 -80 40 -80 {lab=vss}
 C {lab_pin.sym} 40 -80 0 0 {name=l9 lab=vss}
-T {one copy of iref} -40 -20 0 0 0.2 0.2 {}
+T {one copy of iref from four master units} -40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 -80 0 0 {name=M2 l=1u w=40u ng=8 m=2 model=sg13_hv_pmos spiceprefix=X}
 N 280 -110 280 -130 {lab=vcc}
 C {lab_pin.sym} 280 -130 0 0 {name=l10 lab=vcc}
@@ -138,7 +138,7 @@ N 1040 410 1040 390 {lab=k1}
 C {lab_pin.sym} 1040 390 0 0 {name=l48 lab=k1}
 N 1040 470 1040 490 {lab=kc1}
 C {lab_pin.sym} 1040 490 0 0 {name=l49 lab=kc1}
-T {small base coil adds gain at ss_hot} 1000 500 0 0 0.2 0.2 {}
+T {base coil to the decap adds 0.5 db} 1000 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 440 0 0 {name=C13 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 N 1300 410 1300 390 {lab=kc1}
 C {lab_pin.sym} 1300 390 0 0 {name=l50 lab=kc1}
@@ -253,7 +253,7 @@ N 1040 1190 1040 1170 {lab=k2}
 C {lab_pin.sym} 1040 1170 0 0 {name=l88 lab=k2}
 N 1040 1250 1040 1270 {lab=kc2}
 C {lab_pin.sym} 1040 1270 0 0 {name=l89 lab=kc2}
-T {small base coil adds gain at ss_hot} 1000 1280 0 0 0.2 0.2 {}
+T {base coil to the decap adds 0.5 db} 1000 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 1220 0 0 {name=C23 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 N 1300 1190 1300 1170 {lab=kc2}
 C {lab_pin.sym} 1300 1170 0 0 {name=l90 lab=kc2}

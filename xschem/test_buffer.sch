@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 50 0 0 {name=l9 lab=atest}
 N 20 0 40 0 {lab=vss}
 C {lab_pin.sym} 40 0 0 0 {name=l10 lab=vss}
 T {follower, off while in is held at 0 v} -40 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M1 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M1 l=2u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
 N 280 -30 280 -50 {lab=atest}
 C {lab_pin.sym} 280 -50 0 0 {name=l11 lab=atest}
 N 240 0 220 0 {lab=vbn}
@@ -41,7 +41,7 @@ N 280 30 280 50 {lab=sw}
 C {lab_pin.sym} 280 50 0 0 {name=l13 lab=sw}
 N 280 0 300 0 {lab=vss}
 C {lab_pin.sym} 300 0 0 0 {name=l14 lab=vss}
-T {one copy of iref} 220 60 0 0 0.2 0.2 {}
+T {one copy of iref from four master units} 220 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=M2 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 540 -30 540 -50 {lab=sw}
 C {lab_pin.sym} 540 -50 0 0 {name=l15 lab=sw}
