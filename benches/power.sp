@@ -29,15 +29,14 @@ rtest test_off det_en 1k
 ctester atest 0 20p
 rtester atest 0 1meg
 
-.tran 10p 20n
-.meas tran vdd_current avg i(vsupply) from=10n to=20n
-.meas tran vcc_current avg i(vsupply_hbt) from=10n to=20n
-.meas tran iref_current avg i(vref_meter) from=10n to=20n
-.meas tran iref_volts avg v(iref) from=10n to=20n
-.meas tran total_mw param='-1000 * (vdd * vdd_current + vcc * vcc_current) + 1000 * iref_volts * iref_current'
-
 .control
 set num_threads=1
-run
+tran 10p 20n
+meas tran vdd_current avg i(vsupply) from=10n to=20n
+meas tran vcc_current avg i(vsupply_hbt) from=10n to=20n
+meas tran iref_current avg i(vref_meter) from=10n to=20n
+meas tran iref_volts avg v(iref) from=10n to=20n
+let total_mw = 1000 * (iref_volts * iref_current - v(vdd)[0] * vdd_current - v(vcc)[0] * vcc_current)
+print total_mw
 .endc
 .end
