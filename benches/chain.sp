@@ -1,6 +1,7 @@
 chain: S-parameters of the 64 states from 125 to 155 GHz
 .include ../spice/coil.spice
 .include ../spice/fine_line.spice
+.include ../spice/gain_stage.spice
 .include ../spice/rf_chain.spice
 .include host_ref.spice
 

@@ -1,6 +1,7 @@
 fine: the 16 fine codes under each coarse state at 140 GHz, one mismatch sample a run
 .include ../spice/coil.spice
 .include ../spice/fine_line.spice
+.include ../spice/gain_stage.spice
 .include ../spice/rf_chain.spice
 .include host_ref.spice
 

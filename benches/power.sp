@@ -1,6 +1,7 @@
 power: supply and reference power with test mode off
 .include ../spice/coil.spice
 .include ../spice/fine_line.spice
+.include ../spice/gain_stage.spice
 .include ../spice/rf_chain.spice
 .include host_ref.spice
 

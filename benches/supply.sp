@@ -1,6 +1,7 @@
 supply: the 64 states at 140 GHz at the corner's supplies and with each moved 60 mV toward mid-range
 .include ../spice/coil.spice
 .include ../spice/fine_line.spice
+.include ../spice/gain_stage.spice
 .include ../spice/rf_chain.spice
 .include host_ref.spice
 

@@ -3,6 +3,7 @@ testmode gain: S21 at 140 GHz of the eight quick-test codes
 .include cells.spice
 .include spice/coil.spice
 .include spice/fine_line.spice
+.include spice/gain_stage.spice
 .include spice/rf_chain.spice
 .include benches/host_ref.spice
 

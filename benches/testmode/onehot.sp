@@ -3,6 +3,7 @@ testmode one-hot: every code bit through the sequencer to its switch control, te
 .include cells.spice
 .include spice/coil.spice
 .include spice/fine_line.spice
+.include spice/gain_stage.spice
 .include spice/rf_chain.spice
 .include phase_shifter.spice
 .include benches/host_ref.spice

@@ -66,13 +66,19 @@ def supply(folder):
 
 
 def gain_stage(folder):
-    nets = states(folder / "gain_stage.dat", count=3, key="part")
-    centre = rf.at(nets[2])
-    band = (nets[2].f >= 130e9 - 1) & (nets[2].f <= 150e9 + 1)
+    """One cell (ports 1, 2), the stage (3, 4) and the stage with the detector on its output (5, 6)."""
+    block = read_blocks(folder / "gain_stage.dat")[0]
+    nets = []
+    for first, second in ((1, 2), (3, 4), (5, 6)):
+        names = {f"s_{a}_{b}": f"s_{x}_{y}" for a, x in ((1, first), (2, second)) for b, y in ((1, first), (2, second))}
+        nets.append(rf.network({"frequency": need(block, "frequency")[0], **{key: need(block, name)[0] for key, name in names.items()}}))
+    cell, stage, loaded = nets
+    centre = rf.at(loaded)
+    band = (loaded.f >= 130e9 - 1) & (loaded.f <= 150e9 + 1)
     return {"mu_min": min(rf.mu(net).min() for net in nets),
-            "mu_cell1_min": rf.mu(nets[0]).min(), "mu_cell2_min": rf.mu(nets[1]).min(), "mu_stage_min": rf.mu(nets[2]).min(),
-            "s21_db": rf.db(nets[2].s[centre, 1, 0]),
-            "s11_max_db": rf.db(nets[2].s[band, 0, 0]).max(), "s22_max_db": rf.db(nets[2].s[band, 1, 1]).max()}
+            "mu_cell_min": rf.mu(cell).min(), "mu_stage_min": rf.mu(stage).min(), "mu_loaded_min": rf.mu(loaded).min(),
+            "cell_s21_db": rf.db(cell.s[centre, 1, 0]), "s21_db": rf.db(loaded.s[centre, 1, 0]),
+            "s11_max_db": rf.db(loaded.s[band, 0, 0]).max(), "s22_max_db": rf.db(loaded.s[band, 1, 1]).max()}
 
 
 def gate_rail(folder):

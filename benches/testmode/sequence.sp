@@ -1,0 +1,68 @@
+testmode sequence: the quick test run by the sequencer at a 100 MHz tester clock with a -15 dBm tone
+.include header.spice
+.include cells.spice
+.include spice/coil.spice
+.include spice/fine_line.spice
+.include spice/gain_stage.spice
+.include spice/rf_chain.spice
+.include phase_shifter.spice
+.include benches/host_ref.spice
+
+xhost iref 0 host_ref
+vsupply vdd 0 dc {vdd}
+vsupply_hbt vcc 0 dc {vcc}
+xdut rfin rfout code0 code1 code2 code3 code4 code5 test_en test_full tck rst_n atest test_done iref vdd vcc 0
++ phase_shifter
+ctester atest 0 20p
+rtester atest 0 1meg
+rload rfout 0 50
+
+* reset, test_en at 1.5 ns, tone off until 8 ns, tck edges from 10 ns
+vrst rst_n 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 1n 0 1.05n {vdd})
+vtest test_en 0 pwl(0 0 1.5n 0 1.55n {vdd})
+vfull test_full 0 dc 0
+vtck tck 0 pulse(0 {vdd} 9.95n 50p 50p 4.95n 10n)
+vcode0 code0 0 dc 0
+vcode1 code1 0 dc 0
+vcode2 code2 0 dc 0
+vcode3 code3 0 dc 0
+vcode4 code4 0 dc 0
+vcode5 code5 0 dc 0
+
+* -15 dBm available from 50 ohm: 112.5 mV open-circuit peak
+venvelope envelope 0 pwl(0 0 8n 0 8.05n 1)
+btone tone 0 v = v(envelope) * 0.1125 * sin(2 * pi * 140e9 * time)
+rsource tone rfin 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p 90n 0 1p
+meas tran tone_off avg v(xdut.xchain.ndet) from=6n to=8n
+let reading = vector(8)
+let early = vector(8)
+let k = 0
+while k < 8
+  let window_start = 17n + 10n * k
+  let window_middle = 18.5n + 10n * k
+  let window_end = 20n + 10n * k
+  meas tran late_half avg v(xdut.xchain.ndet) from=$&window_middle to=$&window_end
+  meas tran early_half avg v(xdut.xchain.ndet) from=$&window_start to=$&window_middle
+  let reading[k] = late_half
+  let early[k] = early_half
+  let k = k + 1
+end
+meas tran done_before find v(test_done) at=79n
+meas tran done_after find v(test_done) at=89n
+setplot new
+let step = vector(8)
+let reading = tran1.reading
+let early = tran1.early
+let tone_off = vector(8) * 0 + tran1.tone_off
+let done_before = vector(8) * 0 + tran1.done_before
+let done_after = vector(8) * 0 + tran1.done_after
+setscale step
+wrdata sequence.dat reading early tone_off done_before done_after
+.endc
+.end
