@@ -104,3 +104,26 @@ def test_detector_needs_every_step(tmp_path):
     (tmp_path / "detector.dat").write_text("power_dbm vout\n" + "\n".join(f"{p} {2.5e-3 * p}" for p in power[::2]) + "\n")
     with pytest.raises(MeasurementError):
         post.detector(tmp_path)
+
+
+def write_gain_stage(path, parts):
+    """parts: three (s11, s21, s12, s22) tuples for ports (1, 2), (3, 4) and (5, 6)."""
+    names, values = ["frequency"], []
+    for (first, second), (s11, s21, s12, s22) in zip(((1, 2), (3, 4), (5, 6)), parts):
+        for name, value in ((f"s_{first}_{first}", s11), (f"s_{second}_{first}", s21), (f"s_{first}_{second}", s12), (f"s_{second}_{second}", s22)):
+            names += [name, name]
+            values += [complex(value).real, complex(value).imag]
+    lines = [" ".join(names)] + [" ".join(f"{value: .8e}" for value in [f, *values]) for f in (139e9, 140e9, 141e9)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_gain_stage_picks_the_least_stable_part_in_any_place(tmp_path):
+    stable, unstable = (0.001, 0.5, 0.5, 0.001), (0.001, 10, 0.2, 0.001)
+    for order in ((stable, stable, unstable), (unstable, stable, stable), (stable, unstable, stable)):
+        write_gain_stage(tmp_path / "gain_stage.dat", order)
+        assert post.gain_stage(tmp_path)["mu_min"] == pytest.approx(0.5, rel=0.01)
+    write_gain_stage(tmp_path / "gain_stage.dat", (stable, stable, (0.1, 10, 0.01, 0.2)))
+    figures = post.gain_stage(tmp_path)
+    assert figures["s21_db"] == pytest.approx(20.0)
+    assert figures["cell_s21_db"] == pytest.approx(-6.0206, abs=1e-3)
+    assert figures["s22_max_db"] == pytest.approx(-13.979, abs=1e-3)

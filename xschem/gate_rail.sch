@@ -26,26 +26,26 @@ C {lab_pin.sym} 220 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
 T {1:1 copy of iref} 160 50 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MP1 l=1u w=8u ng=2 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MP1 l=4u w=32u ng=4 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=pref}
 C {lab_pin.sym} 220 -170 0 0 {name=l11 lab=pref}
 C {lab_pin.sym} 220 -200 0 0 {name=l12 lab=vdd}
 T {5 units carry 100 uA} 240 -200 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MP2 l=1u w=8u ng=2 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MP2 l=4u w=32u ng=4 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 380 -200 0 0 {name=l14 lab=pref}
 C {lab_pin.sym} 420 -170 0 0 {name=l15 lab=vref}
 C {lab_pin.sym} 420 -200 0 0 {name=l16 lab=vdd}
-T {100 uA into rref} 440 -200 0 0 0.2 0.2 {}
+T {100 uA into rref, l = 4 um so that vref moves little with vdd} 440 -200 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RREF w=1u l=12.71u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l17 lab=vref}
 C {lab_pin.sym} 400 30 0 0 {name=l18 lab=vss}
 T {3.35 kohm: vref = 1.2 V x 3.35k / 12.07k = 0.333 V} 420 0 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPT l=1u w=8u ng=2 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPT l=4u w=32u ng=4 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 580 -200 0 0 {name=l20 lab=pref}
 C {lab_pin.sym} 620 -170 0 0 {name=l21 lab=tail}
@@ -86,18 +86,18 @@ C {lab_pin.sym} 1220 130 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 1220 100 0 0 {name=l42 lab=vss}
 T {short l keeps the pole at ea above the crossover} 1240 100 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MD l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MD l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1180 -200 0 0 {name=l44 lab=pg}
 C {lab_pin.sym} 1220 -170 0 0 {name=l45 lab=pg}
 C {lab_pin.sym} 1220 -200 0 0 {name=l46 lab=vdd}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=MPASS l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=MPASS l=0.13u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -230 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 1380 -200 0 0 {name=l48 lab=pg}
 C {lab_pin.sym} 1420 -170 0 0 {name=l49 lab=vgh}
 C {lab_pin.sym} 1420 -200 0 0 {name=l50 lab=vdd}
-T {5 x md, 20 um holds 80 mV of dropout at 200 uA} 1440 -200 0 0 0.2 0.2 {}
+T {5 x md, wide enough to stay in weak inversion and saturated at 80 mV of headroom} 1440 -200 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CL w=58u l=58u m=8 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l51 lab=vgh}

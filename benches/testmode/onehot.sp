@@ -34,6 +34,7 @@ vcode5 code5 0 pwl(0 0 35n 0 35.05n {vdd} 40n {vdd} 40.05n 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(xdut.ctl0) v(xdut.ctl1) v(xdut.ctl2) v(xdut.ctl3) v(xdut.ctl4) v(xdut.ctl5)
 tran 20p 40n
 linearize
 wrdata onehot.dat v(xdut.ctl0) v(xdut.ctl1) v(xdut.ctl2) v(xdut.ctl3) v(xdut.ctl4) v(xdut.ctl5)

@@ -36,6 +36,8 @@ rsource tone rfin 50
 
 .control
 set num_threads=1
+* keep only what the figures read: the whole chain over 90k steps fills a gigabyte otherwise
+save v(xdut.xchain.ndet) v(test_done)
 set wr_singlescale
 set wr_vecnames
 tran 1p 90n 0 1p
