@@ -39,5 +39,9 @@ test:
 signoff: all
 	signoff run signoff/phase_shifter.toml
 
+.PHONY: flow
+flow:
+	flow/run.sh
+
 clean:
 	rm -rf build

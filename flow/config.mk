@@ -12,12 +12,14 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # floorplan
-export DIE_AREA = 0 0 140 140
-export CORE_AREA = 20 20 120 120
+# The core edges sit on the site and row grid, so it keeps the 100 um that the power ring needs.
+export DIE_AREA = 0 0 141 145
+export CORE_AREA = 20.16 22.68 120.96 124.74
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # corners
+# Repair works on both corners, with margins for the 5% derate of the routed timing.
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
@@ -28,6 +30,6 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # finishing
-# Decap cells inserted after detailed routing leave shorts, so only plain fillers are placed.
+# Filling follows detailed routing here, so it places plain fillers and no decap cells.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export OR_SEED = 7

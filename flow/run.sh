@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs the sequencer through the OpenROAD flow and prints the routed figures.
 set -uo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

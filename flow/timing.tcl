@@ -1,5 +1,3 @@
-# Times the routed sequencer at one corner and prints "worst_slack_ns = N" for the check named in CHECK
-# (setup or hold). ROUTED is the flow's results folder, LIBERTY the corner's Liberty file.
 foreach name {ROUTED LIBERTY CHECK SDC} {
   if {![info exists ::env($name)]} { error "timing.tcl needs $name in the environment" }
 }
@@ -19,7 +17,9 @@ read_spef $routed/6_final.spef
 
 # constraints
 set sta_recovery_removal_checks_enabled 1
-check_setup -verbose -unconstrained_endpoints -loops -generated_clocks
+if {![check_setup -verbose -unconstrained_endpoints -loops -generated_clocks]} {
+  error "check_setup found unconstrained or unclocked paths"
+}
 
 # slack
 set side [dict get {setup max hold min} $::env(CHECK)]

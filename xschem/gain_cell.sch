@@ -60,18 +60,18 @@ C {lab_pin.sym} 800 10 0 0 {name=l20 lab=e}
 N 800 -40 820 -40 {lab=vss}
 C {lab_pin.sym} 820 -40 0 0 {name=l21 lab=vss}
 T {mirror diode, a third of the rf device} 740 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1040 -40 0 0 {name=R1 model=rsil w=1u l=75.71u b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 1040 -40 0 0 {name=R1 model=rsil w=1u l=68.57u b=0 m=1 body=vss spiceprefix=X}
 N 1040 -70 1040 -90 {lab=e}
 C {lab_pin.sym} 1040 -90 0 0 {name=l22 lab=e}
 N 1040 -10 1040 10 {lab=vss}
 C {lab_pin.sym} 1040 10 0 0 {name=l23 lab=vss}
 T {rsil drop tracks vt, so ic holds over temperature} 1000 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=R2 model=rppd w=1u l=7.47u b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 0 220 0 0 {name=R2 model=rsil w=1u l=13.78u b=0 m=1 body=vss spiceprefix=X}
 N 0 190 0 170 {lab=d}
 C {lab_pin.sym} 0 170 0 0 {name=l24 lab=d}
 N 0 250 0 270 {lab=nb}
 C {lab_pin.sym} 0 270 0 0 {name=l25 lab=nb}
-T {base feed} -40 280 0 0 0.2 0.2 {}
+T {100 ohm base feed, so the q1 base current drop barely follows beta} -40 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 220 0 0 {name=C1 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 N 260 190 260 170 {lab=nb}
 C {lab_pin.sym} 260 170 0 0 {name=l26 lab=nb}
@@ -160,19 +160,19 @@ N 1040 890 1040 910 {lab=vss}
 C {lab_pin.sym} 1040 910 0 0 {name=l57 lab=vss}
 T {cascode base decoupling, loop output pole} 1000 920 0 0 0.2 0.2 {}
 T {rf path} 0 1120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1240 0 0 {name=C4 model=cap_cmim w=31.46u l=31.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1240 0 0 {name=C4 model=cap_cmim w=29.86u l=29.86u m=1 spiceprefix=X}
 N 0 1210 0 1190 {lab=in}
 C {lab_pin.sym} 0 1190 0 0 {name=l58 lab=in}
 N 0 1270 0 1290 {lab=a}
 C {lab_pin.sym} 0 1290 0 0 {name=l59 lab=a}
 T {dc block, input match} -40 1300 0 0 0.2 0.2 {}
-C {coil.sym} 260 1240 0 0 {name=L1 l=56.7p}
+C {coil.sym} 260 1240 0 0 {name=L1 l=65.74p}
 N 260 1210 260 1190 {lab=a}
 C {lab_pin.sym} 260 1190 0 0 {name=l60 lab=a}
 N 260 1270 260 1290 {lab=nb}
 C {lab_pin.sym} 260 1290 0 0 {name=l61 lab=nb}
 T {shunt input match} 220 1300 0 0 0.2 0.2 {}
-C {coil.sym} 520 1240 0 0 {name=L2 l=2.6p}
+C {coil.sym} 520 1240 0 0 {name=L2 l=2.35p}
 N 520 1210 520 1190 {lab=a}
 C {lab_pin.sym} 520 1190 0 0 {name=l62 lab=a}
 N 520 1270 520 1290 {lab=b}
@@ -204,25 +204,25 @@ C {lab_pin.sym} 0 1450 0 0 {name=l72 lab=k}
 N 0 1530 0 1550 {lab=kc}
 C {lab_pin.sym} 0 1550 0 0 {name=l73 lab=kc}
 T {base lead to the decoupling} -40 1560 0 0 0.2 0.2 {}
-C {coil.sym} 260 1500 0 0 {name=L4 l=78.3p}
+C {coil.sym} 260 1500 0 0 {name=L4 l=68.54p}
 N 260 1470 260 1450 {lab=c}
 C {lab_pin.sym} 260 1450 0 0 {name=l74 lab=c}
 N 260 1530 260 1550 {lab=vcc}
 C {lab_pin.sym} 260 1550 0 0 {name=l75 lab=vcc}
 T {collector load} 220 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1500 0 0 {name=R6 model=rppd w=1u l=1.49u b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 520 1500 0 0 {name=R6 model=rsil w=0.5u l=43.75u b=0 m=1 body=vss spiceprefix=X}
 N 520 1470 520 1450 {lab=c}
 C {lab_pin.sym} 520 1450 0 0 {name=l76 lab=c}
 N 520 1530 520 1550 {lab=vcc}
 C {lab_pin.sym} 520 1550 0 0 {name=l77 lab=vcc}
-T {output shunt sets the loaded q for a 130 to 150 ghz match} 480 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 1500 0 0 {name=C5 model=cap_cmim w=2.88u l=2.88u m=1 spiceprefix=X}
+T {610 ohm rsil, its positive tc loads the collector least at ss_hot and most at ff_cold} 480 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 1500 0 0 {name=C5 model=cap_cmim w=2.98u l=2.98u m=1 spiceprefix=X}
 N 780 1470 780 1450 {lab=c}
 C {lab_pin.sym} 780 1450 0 0 {name=l78 lab=c}
 N 780 1530 780 1550 {lab=out}
 C {lab_pin.sym} 780 1550 0 0 {name=l79 lab=out}
 T {output series match and dc block} 740 1560 0 0 0.2 0.2 {}
-C {coil.sym} 1040 1500 0 0 {name=L5 l=393p}
+C {coil.sym} 1040 1500 0 0 {name=L5 l=468.93p}
 N 1040 1470 1040 1450 {lab=out}
 C {lab_pin.sym} 1040 1450 0 0 {name=l80 lab=out}
 N 1040 1530 1040 1550 {lab=vss}
