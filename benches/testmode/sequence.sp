@@ -34,6 +34,10 @@ venvelope envelope 0 pwl(0 0 8n 0 8.05n 1)
 btone tone 0 v = v(envelope) * 0.1125 * sin(2 * pi * 140e9 * time)
 rsource tone rfin 50
 
+* ngspice holds trtol at 1 beside XSPICE devices, so a 140 GHz tone at reltol=1e-4 with gear takes hours:
+* the tone's decks run at reltol=1e-3 with trapezoidal steps, within 0.15 dB of the tighter setting at rfout
+.option reltol=1e-3 method=trap
+
 .control
 set num_threads=1
 * keep only what the figures read: the whole chain over 90k steps fills a gigabyte otherwise
