@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was built, by reviewers who had only the specification and the plan.
 They worked concrete cases by hand and with small numeric models, and reported only faults that they could show.
-A second review of the plan added three cases (13 to 15).
+A second review of the plan added three cases (13 to 15). Four later departures from the plan, bit180's loads without parallel coils, bit90 as a switched tee, the gain cell's regulated cascode base and the four-unit iref master, had their own review by a reviewer who had no part in them, with single-threaded ngspice runs on the schematics at the four corners and at crossings of them (16 to 22). That review found the bit180 change sound at every corner and crossing it ran.
 The table gives each failing case, its severity, the fix or the reason for none, and the row or run that covers it.
 Rows are those of the specification's sign-off configuration; "bench" names a bench of that configuration.
 
@@ -91,3 +91,38 @@ Rows are those of the specification's sign-off configuration; "bench" names a be
      - major
      - The line core is not drawn yet. When it is, the build sets rfmode=1 on every extracted RF switch and fails where one lacks it. The rule stands in the layout's description and on the pending list.
      - pending (layout not drawn)
+   * - 16
+     - The gain cell's cascode-base regulator had 23 degrees of phase margin at ff_cold (42 at tt), found with a Tian probe at the base of its amplifier, and a 20 uA step into the cascode base rang at a damping ratio near 0.2.
+     - major
+     - A 3 kohm rppd in series with the Miller capacitor and a 0.25 pF decoupling, which the same probe put at 52 degrees at ff_cold and 73 at tt.
+     - the review's probe run; the project has no bench for this loop yet (pending)
+   * - 17
+     - bit90's phase follows the cap_cmim corner through its 19.7 fF middle capacitor, from 83.9 to 92.5 degrees at tt. At the crossing ss_hot with cap bcs the chain's turn gap is 17.0 degrees against 12.
+     - major
+     - Not fixed yet. Centring bit90 at 90 to 91 degrees and making its shunt capacitance mostly switch capacitance, as bit180's is, would fix it.
+     - pending (crossings)
+   * - 18
+     - The fine range misses 90 degrees at three crossings: 81.9 (ss_hot with cap bcs), 86.4 (ss_cold with cap bcs) and 87.5 degrees (ff at 85 C and low supplies).
+     - major
+     - Not fixed yet. The line is sized at the four corners only.
+     - pending (crossings)
+   * - 19
+     - The gate rail's copy of iref has 0.455 V across it against the master's 0.98 V at ss_cold, so vref is 2.5% low and vgh is 0.959 V at full load. Its drain also follows vdd, which is about half of the vdd share of supply_phase (1.475 degrees at ss_cold against 1.5).
+     - minor
+     - Not fixed yet. A cascode on the copy would hold its drain near the master's gate voltage.
+     - supply_phase; the gate_rail bench prints vgh
+   * - 20
+     - The test buffer's iref copy is switched at its source and runs in triode at ss_cold in test mode (0.175 V across it against 0.226 V), so the follower's current is 26% low and depends on the signal level.
+     - minor
+     - Not fixed yet. Switching the copy at its gate would free its drain.
+     - test_mode at ss_cold
+   * - 21
+     - The iref pin now sits at 0.86 to 0.98 V, and the benches model the host with an ideal current copy, so the host's compliance is never checked.
+     - minor
+     - The datasheet states the pin voltage the host must allow.
+     - none (datasheet)
+   * - 22
+     - The power bench gives 14.2 mW at tt against the plan's budget of under 13 mW, because each cell's regulator and bias take about 0.5 mA.
+     - minor
+     - The budget is 14.2 mW at tt, still under the 16 mW limit.
+     - power

@@ -150,15 +150,19 @@ T {shunt device, sinks what q2 base and m5 do not take} 480 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 860 0 0 {name=C2 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
 N 780 830 780 810 {lab=x}
 C {lab_pin.sym} 780 810 0 0 {name=l54 lab=x}
-N 780 890 780 910 {lab=kc}
-C {lab_pin.sym} 780 910 0 0 {name=l55 lab=kc}
+N 780 890 780 910 {lab=xz}
+C {lab_pin.sym} 780 910 0 0 {name=l55 lab=xz}
 T {miller compensation across m7} 740 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 860 0 0 {name=C3 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 900 860 0 0 {name=RZ w=1u l=11.34u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 830 0 0 {name=l200 lab=xz}
+C {lab_pin.sym} 900 890 0 0 {name=l201 lab=kc}
+T {3 kohm zero: 23 deg of margin at ff_cold without it} 880 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 860 0 0 {name=C3 model=cap_cmim w=12.89u l=12.89u m=1 spiceprefix=X}
 N 1040 830 1040 810 {lab=kc}
 C {lab_pin.sym} 1040 810 0 0 {name=l56 lab=kc}
 N 1040 890 1040 910 {lab=vss}
 C {lab_pin.sym} 1040 910 0 0 {name=l57 lab=vss}
-T {cascode base decoupling, loop output pole} 1000 920 0 0 0.2 0.2 {}
+T {0.25 pf: a larger decoupling lowers the margin} 1000 920 0 0 0.2 0.2 {}
 T {rf path} 0 1120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1240 0 0 {name=C4 model=cap_cmim w=29.86u l=29.86u m=1 spiceprefix=X}
 N 0 1210 0 1190 {lab=in}
