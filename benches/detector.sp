@@ -21,6 +21,9 @@ btone tone 0 v = 2 * sqrt(0.1 * pow(10, v(power) / 10)) * sin(2 * pi * 140e9 * t
 rsource tone rfout 50
 rload rfout 0 50
 
+* the rectified level needs trtol=1: with ngspice's default of 7 the reading falls about 10% short
+.option reltol=1e-3 method=trap trtol=1
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -80,7 +80,7 @@ Rows are those of the specification's sign-off configuration; "bench" names a be
      - A top level that connects the sequencer's fine outputs to the line in reverse order passes every row: the AC benches set the switch controls directly, the logic bench sees only the sequencer, and fine codes 0 and 15 read the same reversed. The same holds for swapped coarse bits.
      - major
      - The testmode bench passes the six one-hot codes through the sequencer with test_en low and requires each switch control of the chain to carry exactly the bit that the chain bench applies for that code.
-     - test_mode (its one-hot part, printed as onehot_errors)
+     - test_mode (its one-hot part, printed as onehot_errors); a run of that part at tt with ctl1 and ctl2 crossed at the top level counted 4 errors, and 0 without the crossing
    * - 14
      - The tester cannot know the zero level of atest. A 1 mV offset between detector and replica, amplified by the resistor ratio, is as large as the signal of the weakest state, and the bench used a transfer with no offset.
      - major

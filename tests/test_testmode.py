@@ -25,8 +25,9 @@ def test_transfer_must_rise(tmp_path):
     power = np.arange(-36.0, 1.0, 3.0)
     volts = square_law(power)
     write_table(tmp_path / "transfer.dat", ["power_dbm", "vout", "tone_off"], [(p, v, 1.1) for p, v in zip(power, volts)])
-    found_power, rise = testmode.transfer(tmp_path)
+    found_power, rise, off = testmode.transfer(tmp_path)
     assert rise[-1] == pytest.approx(0.05)
+    assert off == pytest.approx(1.1)
     volts[5] = volts[4]
     write_table(tmp_path / "transfer.dat", ["power_dbm", "vout", "tone_off"], [(p, v, 1.1) for p, v in zip(power, volts)])
     with pytest.raises(MeasurementError):

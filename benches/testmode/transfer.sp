@@ -22,9 +22,9 @@ btone tone 0 v = 2 * sqrt(0.1 * pow(10, v(power) / 10)) * sin(2 * pi * 140e9 * t
 rsource tone rfout 50
 rload rfout 0 50
 
-* ngspice holds trtol at 1 beside XSPICE devices, so a 140 GHz tone at reltol=1e-4 with gear takes hours:
-* the tone's decks run at reltol=1e-3 with trapezoidal steps, within 0.15 dB of the tighter setting at rfout
-.option reltol=1e-3 method=trap
+* the same integration as the sequence deck, where ngspice holds trtol at 1 beside its XSPICE devices,
+* so that both decks rectify the tone alike
+.option reltol=1e-3 method=trap trtol=1
 
 .control
 set num_threads=1

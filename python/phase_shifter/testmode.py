@@ -59,13 +59,13 @@ def predicted_dbm(folder):
 
 
 def transfer(folder):
-    """(powers in dBm, detector rise over its tone-off level in volts), rising with power."""
+    """(powers in dBm, detector rise over its tone-off level in volts rising with power, tone-off level)."""
     table = one_table(folder / "transfer.dat")
     power, volts, off = need(table, "power_dbm", "vout", "tone_off", where="transfer.dat")
     rise = np.real(volts) - np.real(off)[0]
     if np.any(np.diff(rise) <= 0):
         raise MeasurementError("the detector's transfer does not rise with power")
-    return np.real(power), rise
+    return np.real(power), rise, float(np.real(off)[0])
 
 
 def to_dbm(rise, power, transfer_rise):
@@ -105,7 +105,7 @@ def pin_gain(folder, low, high):
 
 
 def judge(folder, vdd):
-    power, transfer_rise = transfer(folder)
+    power, transfer_rise, transfer_off = transfer(folder)
     wanted = predicted_dbm(folder)
     table = one_table(folder / "sequence.dat")
     late, early, off, before, after = (np.real(vector) for vector in need(
@@ -124,6 +124,7 @@ def judge(folder, vdd):
         "onehot_errors": wiring,
         "pin_gain_min": gain,
         "tone_off_v": off[0],
+        "transfer_tone_off_v": transfer_off,
         "test_done_ok": int(done),
         **{f"code{code}_read_dbm": value for code, value in zip(QUICK_CODES, read)},
         **{f"code{code}_expected_dbm": value for code, value in zip(QUICK_CODES, wanted)},
