@@ -100,19 +100,24 @@ def detector(folder):
 BENCHES = {name: globals()[name] for name in ("chain", "fine", "supply", "gain_stage", "gate_rail", "detector")}
 
 
-def main(arguments):
-    if not arguments or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m phase_shifter.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
-        return 2
-    folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+def run(measure):
+    """Print the figures that measure() returns, one 'name = value' a line; 1 where its input fails."""
     try:
-        figures = BENCHES[arguments[0]](folder)
+        figures = measure()
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
     return 0
+
+
+def main(arguments):
+    if not arguments or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m phase_shifter.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    return run(lambda: BENCHES[arguments[0]](folder))
 
 
 if __name__ == "__main__":

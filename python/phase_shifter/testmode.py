@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import rf
-from .post import states
+from .post import run, states
 from .wrdata import MeasurementError, need, read_blocks
 
 QUICK_CODES = [0, 15, 16, 31, 32, 47, 48, 63]
@@ -132,18 +132,18 @@ def judge(folder, vdd):
 
 
 def main():
-    root = Path.cwd()
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    try:
-        if len(sys.argv) < 2 or sys.argv[1] != "--judge-only":
-            run_decks(root, folder)
-        figures = judge(folder, float(os.environ["SIGNOFF_VDD"]))
-    except (MeasurementError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if name not in os.environ]
+    if missing:
+        print(f"error: {', '.join(missing)} not set; the bench runs under signoff", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {float(value):.6g}")
-    return 0
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    def measure():
+        if len(sys.argv) < 2 or sys.argv[1] != "--judge-only":
+            run_decks(Path.cwd(), folder)
+        return judge(folder, float(os.environ["SIGNOFF_VDD"]))
+
+    return run(measure)
 
 
 if __name__ == "__main__":
