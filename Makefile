@@ -6,7 +6,7 @@ PYTHON ?= python3
 LEAVES := line_core bit90 bit180 gain_cell detector test_buffer gate_rail
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl logic-bench test signoff clean
+.PHONY: all netlists rtl logic-bench datasheet test signoff clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -32,6 +32,11 @@ build/rtl/sequencer_tb.vvp: rtl/sequencer.sv verif/sequencer_tb.sv
 logic-bench: build/rtl/sequencer_tb.vvp
 	@vvp -n $< > build/rtl/sequencer_tb.log; status=$$?; cat build/rtl/sequencer_tb.log; \
 	test $$status -eq 0 && grep -q '^failures = ' build/rtl/sequencer_tb.log
+
+# state table and plots of the datasheet, from the last whole signoff run
+RUN := build/signoff/phase_shifter/spec
+datasheet:
+	PYTHONPATH=python $(PYTHON) -m phase_shifter.datasheet $(RUN)/chain/tt $(wildcard $(RUN)/fine/tt_sample_*)
 
 test:
 	$(PYTHON) -m pytest -q tests
