@@ -56,7 +56,7 @@ Pins
      -
      - 1.2 V +-10% (switches, logic), 1.5 V +-5% (HBTs), ground
 
-The host must make iref as its bandgap voltage (1.2 V) across an rppd resistor of 12 kohm, because the IP turns iref back into voltages with rppd resistors and relies on the two tracking. The pin sits near 0.92 V.
+The host must make iref as its bandgap voltage (1.2 V) across an rppd resistor of 12 kohm, because the IP turns iref back into voltages with rppd resistors and relies on the two tracking. The pin sits at 0.86 to 0.98 V over the corners (0.92 V at tt), and the host's current source must keep working there.
 
 Normal operation
 ----------------
@@ -66,6 +66,12 @@ With test_en low the code pins drive the switches directly. Code 0 is the refere
 Switch gates are driven from an internal 1.0 V rail (vgh), regulated from vdd, so that the phase does not follow vdd.
 
 .. include:: state_table.rst
+
+The mismatch spread is the standard deviation of each state's phase lag behind code 0 over the fine bench's 30 mismatch samples at tt. The table and the plots below are made by python/phase_shifter/datasheet.py (`make datasheet`) from the chain and fine benches of a whole signoff run.
+
+.. image:: plots/states.png
+
+.. image:: plots/s21_band.png
 
 Test mode
 ---------

@@ -24,8 +24,9 @@ rcode2 fine ctl2 1k
 rcode3 fine ctl3 1k
 rcode4 bit4 ctl4 1k
 rcode5 bit5 ctl5 1k
-vtest test_off 0 dc 0
-rtest test_off det_en 1k
+* test mode on, as in the quick test: the biased detector loads rfout less than an unbiased one
+vtest test_on 0 dc {vdd}
+rtest test_on det_en 1k
 ctester atest 0 20p
 rtester atest 0 1meg
 

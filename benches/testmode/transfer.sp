@@ -1,4 +1,4 @@
-testmode transfer: detector output against power at the rfout node, tone off first
+testmode transfer: detector output against the power delivered at the rfout node, tone off first
 .include header.spice
 .include cells.spice
 .include benches/host_ref.spice
@@ -31,14 +31,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p 35.5n 0 1p
-let power_dbm = vector(13) * 3 - 36
+* power delivered to the 50 ohm load at rfout, as the chain's S21 gives it, from the node's own rms
+let power_dbm = vector(13)
 let vout = vector(13)
 let k = 0
 while k < 13
   let window_start = 5n + 2.5n * k
   let window_end = 5.5n + 2.5n * k
   meas tran reading avg v(det) from=$&window_start to=$&window_end
+  meas tran node_rms rms v(rfout) from=$&window_start to=$&window_end
   let vout[k] = reading
+  let power_dbm[k] = 10 * log10(node_rms * node_rms / 50 / 1e-3)
   let k = k + 1
 end
 meas tran tone_off avg v(det) from=2n to=3n

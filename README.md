@@ -19,7 +19,7 @@ RESULTS_TABLE
 
 ## Set-up
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE and Icarus (ivlng) co-simulation libraries, xschem, Icarus Verilog, Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands on the pending list (signoff/pending).
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE and Icarus (ivlng) co-simulation libraries, xschem, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform, Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands on the pending list (signoff/pending).
 
 From a clean clone, this builds the netlists and the logic and runs the main bench, the chain's 64 states, at the typical corner:
 
@@ -39,7 +39,8 @@ and this runs the tests of the measurement code:
 | spice/ | coil model, fine_line, gain_stage, the analog chain rf_chain and the top level phase_shifter |
 | benches/ | ngspice decks, one for each bench of the sign-off configuration, and the host's reference model |
 | rtl/, verif/ | the sequencer and its self-checking testbench |
+| flow/ | the sequencer through the stock OpenROAD flow, its constraints and timing script |
 | python/ | measurement code: reading ngspice's output, S-parameters, phase, fine steps, turn gap, stability, slopes, test mode |
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, switch measurement |
+| doc/ | datasheet, design review, design failures (doc/failures), switch measurement, plots |
