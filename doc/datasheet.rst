@@ -86,12 +86,166 @@ The test checks each state's gain through the detector at the chain output. It c
 6. Give one rising edge of tck for each code. The first edge applies the first code of the sequence: in the quick test fine codes 0 and 15 under coarse states 0, 1, 2 and 3 (codes 0, 15, 16, 31, 32, 47, 48, 63), and in the full test codes 0 to 63 in order. Read atest before the next edge, after it has settled into the tester's load.
 7. test_done rises with the last code. Lower test_en to leave test mode.
 
-Each reading is judged by its difference from the tone-off reading, which the part's own detector transfer turns into power at rfout. The tester's pin load (20 pF, 1 Mohm) is driven by an emitter follower, so atest needs microseconds to settle to a new level. The detector itself settles within 2 ns of a code change, and the testmode bench judges it there.
+Each reading is judged by its difference from the tone-off reading, which the part's own detector transfer turns into power at rfout. The tester's pin load (20 pF, 1 Mohm) is driven by an emitter follower, so atest needs microseconds to settle to a new level. The detector's own output settles within a tester cycle. The testmode bench reads it over the last 3 ns of each 10 ns cycle at a 100 MHz tck, requires the two halves of that window to agree within 0.25 dB, and waits 40 ns after test_en before the tone-off reading, because the detector's bias and the self-heating of its transistors (a thermal time constant of about 5 ns) take that long to settle.
 
 Figures
 -------
 
-FIGURES_TABLE
+The figures below come from the schematic, from the sign-off run of commit 0b22b90 at the four corners (tt, ss_hot, ss_cold, ff_cold), with 30 mismatch samples a corner for the mismatch rows. Limits are those of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - Worst
+     - Where
+     - Status
+   * - fine_range
+     - at least 90 deg
+     - 99.9
+     - 92.8
+     - ff_cold
+     - met on the schematic
+   * - fine_step_max
+     - at most 12 deg
+     - 8.27
+     - 8.81
+     - ss_cold
+     - met on the schematic
+   * - fine_step_min
+     - at least 0 deg
+     - 2.39
+     - 1.68
+     - ss_cold
+     - met on the schematic
+   * - fine_step_max_mismatch
+     - at most 12 deg
+     - 7.94 to 8.7
+     - 9.41
+     - ss_cold sample 1
+     - met on the schematic
+   * - fine_step_min_mismatch
+     - at least 0 deg
+     - 2.31 to 2.55
+     - 1.55
+     - ss_cold sample 18
+     - met on the schematic
+   * - s21_worst
+     - at least -10 dB
+     - -4.68
+     - -18.4
+     - ss_hot
+     - missed on the schematic
+   * - s11_worst
+     - at most -8 dB
+     - -11.3
+     - -9.2
+     - ff_cold
+     - met on the schematic
+   * - s22_worst
+     - at most -8 dB
+     - -12.4
+     - -9.57
+     - ff_cold
+     - met on the schematic
+   * - supply_phase
+     - at most 1.5 deg
+     - 1.12
+     - 1.47
+     - ss_cold
+     - met on the schematic
+   * - supply_gain
+     - at most 0.3 dB
+     - 0.092
+     - 0.183
+     - ss_cold
+     - met on the schematic
+   * - detector_slope
+     - at least 2 mV/dB
+     - 5.41
+     - 2.68
+     - ss_hot
+     - met on the schematic
+   * - power
+     - at most 16 mW
+     - 14.2
+     - 14.2
+     - tt
+     - met on the schematic
+   * - gain_stage_stability
+     - at least 1
+     - 1.11
+     - 1.1
+     - ff_cold
+     - met on the schematic
+   * - gate_rail_stability
+     - at least 45 deg
+     - 55.5
+     - 52.7
+     - ff_cold
+     - met on the schematic
+   * - turn_typical
+     - at most 12 deg
+     - 7.92
+     - 7.92
+     - tt
+     - met on the schematic
+   * - turn_corners
+     - at most 12 deg
+     - 7.92
+     - 8.81
+     - ss_cold
+     - met on the schematic
+   * - test_mode
+     - at least 8
+     - 8
+     - stopped
+     - ff_cold
+     - 8 of 8 at tt, ss_hot and ss_cold when judged again with the corrected decks; the ff_cold transient stops
+   * - model_agreement
+     - at most 3 deg
+     - 
+     - 
+     - 
+     - not measured
+   * - logic_bench
+     - at most 0
+     - 0
+     - 0
+     - tt
+     - met
+   * - flow_setup
+     - at least 0 ns
+     - 4.62
+     - 4.62
+     - tt
+     - met
+   * - flow_hold
+     - at least 0 ns
+     - 0.125
+     - 0.125
+     - tt
+     - met
+   * - flow_violations
+     - at most 0
+     - 0
+     - 0
+     - tt
+     - met
+   * - gain_spread
+     - at most 5 dB
+     - 8.68
+     - 10.8
+     - ss_hot
+     - missed on the schematic (stretch)
+   * - fine_range_band
+     - at least 90 deg
+     - 91.3
+     - 85.5
+     - ff_cold
+     - missed on the schematic (stretch)
 
 Area
 ----
