@@ -68,10 +68,11 @@ def supply(folder):
 def gain_stage(folder):
     """One cell (ports 1, 2), the stage (3, 4) and the stage with the detector on its output (5, 6)."""
     block = read_blocks(folder / "gain_stage.dat")[0]
+    frequency, = need(block, "frequency", where="gain_stage.dat")
     nets = []
     for first, second in ((1, 2), (3, 4), (5, 6)):
         names = {f"s_{a}_{b}": f"s_{x}_{y}" for a, x in ((1, first), (2, second)) for b, y in ((1, first), (2, second))}
-        nets.append(rf.network({"frequency": need(block, "frequency")[0], **{key: need(block, name)[0] for key, name in names.items()}}))
+        nets.append(rf.network({"frequency": frequency, **dict(zip(names, need(block, *names.values(), where="gain_stage.dat")))}))
     cell, stage, loaded = nets
     centre = rf.at(loaded)
     band = (loaded.f >= 130e9 - 1) & (loaded.f <= 150e9 + 1)

@@ -79,11 +79,8 @@ def to_dbm(rise, power, transfer_rise):
 def onehot_errors(folder, vdd):
     """Switch controls that differ from the code bit applied, over codes 0, 1, 2, 4, 8, 16 and 32."""
     table = one_table(folder / "onehot.dat")
-    time = np.real(table["time"]) if "time" in table else None
-    names = [f"v(xdut.ctl{bit})" for bit in range(6)]
-    controls = need(table, *names, where="onehot.dat")
-    if time is None:
-        raise MeasurementError("onehot.dat has no time")
+    time, *controls = need(table, "time", *(f"v(xdut.ctl{bit})" for bit in range(6)), where="onehot.dat")
+    time = np.real(time)
     errors = 0
     for step in range(7):
         index = int(np.argmin(np.abs(time - (9.5e-9 + 5e-9 * step))))
