@@ -35,20 +35,48 @@ T {follower, off while in is held at 0 v} -40 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M1 l=2u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
 N 280 -30 280 -50 {lab=atest}
 C {lab_pin.sym} 280 -50 0 0 {name=l11 lab=atest}
-N 240 0 220 0 {lab=vbn}
-C {lab_pin.sym} 220 0 0 0 {name=l12 lab=vbn}
-N 280 30 280 50 {lab=sw}
-C {lab_pin.sym} 280 50 0 0 {name=l13 lab=sw}
+N 240 0 220 0 {lab=gate}
+C {lab_pin.sym} 220 0 0 0 {name=l12 lab=gate}
+N 280 30 280 50 {lab=vss}
+C {lab_pin.sym} 280 50 0 0 {name=l13 lab=vss}
 N 280 0 300 0 {lab=vss}
 C {lab_pin.sym} 300 0 0 0 {name=l14 lab=vss}
-T {one copy of iref from four master units} 220 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=M2 l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 540 -30 540 -50 {lab=sw}
-C {lab_pin.sym} 540 -50 0 0 {name=l15 lab=sw}
-N 500 0 480 0 {lab=en}
-C {lab_pin.sym} 480 0 0 0 {name=l16 lab=en}
-N 540 30 540 50 {lab=vss}
-C {lab_pin.sym} 540 50 0 0 {name=l17 lab=vss}
-N 540 0 560 0 {lab=vss}
-C {lab_pin.sym} 560 0 0 0 {name=l18 lab=vss}
-T {source switch, wide so it drops a few mv} 480 60 0 0 0.2 0.2 {}
+T {one copy of iref from four master units, switched at its gate so its whole drain voltage is left for saturation} 220 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=M2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 540 -30 540 -50 {lab=vbn}
+C {lab_pin.sym} 540 -50 0 0 {name=l15 lab=vbn}
+N 500 0 480 0 {lab=enb}
+C {lab_pin.sym} 480 0 0 0 {name=l16 lab=enb}
+N 540 30 540 50 {lab=gate}
+C {lab_pin.sym} 540 50 0 0 {name=l17 lab=gate}
+N 540 0 560 0 {lab=vcc}
+C {lab_pin.sym} 560 0 0 0 {name=l18 lab=vcc}
+T {gate pass, carries no dc current} 480 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 0 0 0 {name=M3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 780 -30 780 -50 {lab=gate}
+C {lab_pin.sym} 780 -50 0 0 {name=l19 lab=gate}
+N 740 0 720 0 {lab=enb}
+C {lab_pin.sym} 720 0 0 0 {name=l20 lab=enb}
+N 780 30 780 50 {lab=vss}
+C {lab_pin.sym} 780 50 0 0 {name=l21 lab=vss}
+N 780 0 800 0 {lab=vss}
+C {lab_pin.sym} 800 0 0 0 {name=l22 lab=vss}
+T {holds the copy off outside test mode} 720 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -60 0 0 {name=M4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1020 -90 1020 -110 {lab=vcc}
+C {lab_pin.sym} 1020 -110 0 0 {name=l23 lab=vcc}
+N 980 -60 960 -60 {lab=en}
+C {lab_pin.sym} 960 -60 0 0 {name=l24 lab=en}
+N 1020 -30 1020 30 {lab=enb}
+C {lab_pin.sym} 1040 0 2 0 {name=l25 lab=enb}
+N 1020 0 1040 0 {lab=enb}
+N 1020 -60 1040 -60 {lab=vcc}
+C {lab_pin.sym} 1040 -60 2 0 {name=l26 lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 60 0 0 {name=M5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 980 60 960 60 {lab=en}
+C {lab_pin.sym} 960 60 0 0 {name=l27 lab=en}
+N 1020 90 1020 110 {lab=vss}
+C {lab_pin.sym} 1020 110 0 0 {name=l28 lab=vss}
+N 1020 60 1040 60 {lab=vss}
+C {lab_pin.sym} 1040 60 2 0 {name=l29 lab=vss}
+T {en inverter on vcc: a 1.08 v en leaves the hv pmos 0.35 v of drive, under its threshold} 940 140 0 0 0.2 0.2 {}
