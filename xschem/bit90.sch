@@ -48,23 +48,23 @@ N -80 -60 -50 -60 {lab=vss}
 C {lab_pin.sym} -50 -60 0 1 {name=l16 lab=vss}
 T {the second stage gives the complement for s2} -120 20 0 0 0.2 0.2 {}
 T {quarter-wave tee line, 140 ghz} 100 -340 0 0 0.2 0.2 {}
-C {coil.sym} 140 -240 0 0 {name=LA l=57.3p}
+C {coil.sym} 140 -240 0 0 {name=LA l=61p}
 N 140 -270 140 -290 {lab=in}
 C {lab_pin.sym} 140 -290 0 0 {name=l17 lab=in}
 N 140 -210 140 -190 {lab=mid}
 C {lab_pin.sym} 140 -190 0 0 {name=l18 lab=mid}
-C {coil.sym} 300 -240 0 0 {name=LB l=57.3p}
+C {coil.sym} 300 -240 0 0 {name=LB l=61p}
 N 300 -270 300 -290 {lab=mid}
 C {lab_pin.sym} 300 -290 0 0 {name=l19 lab=mid}
 N 300 -210 300 -190 {lab=out}
 C {lab_pin.sym} 300 -190 0 0 {name=l20 lab=out}
-T {50 ohm series arms} 100 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 460 -240 0 0 {name=CM w=3.62e-6 l=3.62e-6 model=cap_cmim m=1 spiceprefix=X}
+T {series arms, 61 ph with cm for 95 deg at tt} 100 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 460 -240 0 0 {name=CM w=3.75e-6 l=3.75e-6 model=cap_cmim m=1 spiceprefix=X}
 N 460 -270 460 -290 {lab=mid}
 C {lab_pin.sym} 460 -290 0 0 {name=l21 lab=mid}
 N 460 -210 460 -190 {lab=shunt}
 C {lab_pin.sym} 460 -190 0 0 {name=l22 lab=shunt}
-T {19.7 ff with s2 on gives the line its shunt c;} 480 -290 0 0 0.2 0.2 {}
+T {21.1 ff with s2 on gives the line its shunt c; the bit is centred near 95 deg so that it still reads 89 deg at cap bcs, where the fine range is least} 480 -290 0 0 0.2 0.2 {}
 T {the junction capacitance of s1 at in and out makes up the rest} 480 -270 0 0 0.2 0.2 {}
 T {bypass switch s1} 100 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 160 60 0 0 {name=M1 l=0.13u w=50u ng=25 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
