@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {gate_rail: vgh = 3 x iref x rref, a ratio of rppd resistors} 0 -420 0 0 0.3 0.3 {}
+T {gate_rail: vgh = 1.5 x iref x rref, a ratio of rppd resistors} 0 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=iref}
 C {iopin.sym} -200 -260 0 0 {name=p2 lab=vgh}
 C {iopin.sym} -200 -220 0 0 {name=p3 lab=sense}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=pref}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-T {1:1 copy of iref} 160 50 0 0 0.2 0.2 {}
+T {1:1 copy of iref for the amplifier tail} 160 50 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MP1 l=4u w=32u ng=4 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 0 {name=l9 lab=vdd}
@@ -33,17 +33,17 @@ C {lab_pin.sym} 220 -170 0 0 {name=l11 lab=pref}
 C {lab_pin.sym} 220 -200 0 0 {name=l12 lab=vdd}
 T {5 units carry 100 uA} 240 -200 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MP2 l=4u w=32u ng=4 m=5 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -230 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 380 -200 0 0 {name=l14 lab=pref}
-C {lab_pin.sym} 420 -170 0 0 {name=l15 lab=vref}
-C {lab_pin.sym} 420 -200 0 0 {name=l16 lab=vdd}
-T {100 uA into rref, l = 4 um so that vref moves little with vdd} 440 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=M3 l=2u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 0 {name=l13 lab=r}
+C {lab_pin.sym} 380 100 0 0 {name=l14 lab=iref}
+C {lab_pin.sym} 420 130 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 420 100 0 0 {name=l16 lab=vss}
+T {1:1 copy of iref; its drain sits at vgh / 3 whatever vdd does, so the copy has no supply share} 440 100 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RREF w=1u l=12.71u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -30 0 0 {name=l17 lab=vref}
-C {lab_pin.sym} 400 30 0 0 {name=l18 lab=vss}
-T {3.35 kohm: vref = 1.2 V x 3.35k / 12.07k = 0.333 V} 420 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RREF w=1u l=27.0u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -30 0 0 {name=l17 lab=sense}
+C {lab_pin.sym} 400 30 0 0 {name=l18 lab=r}
+T {6.71 kohm from the sense line: r = vgh - iref x rref settles at fb, so vgh = 1.5 x 1.2 V x 6.71k / 12.07k = 1.0 V; on the sense line so the loop probe opens both paths} 420 0 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPT l=4u w=32u ng=4 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 0 {name=l19 lab=vdd}
@@ -55,16 +55,16 @@ T {40 uA tail keeps the pole at ea well above the crossover} 640 -200 0 0 0.2 0.
 T {error amplifier, pmos input for the 0.33 V common mode} 800 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MPA l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 0 {name=l23 lab=tail}
-C {lab_pin.sym} 780 -100 0 0 {name=l24 lab=vref}
+C {lab_pin.sym} 780 -100 0 0 {name=l24 lab=fb}
 C {lab_pin.sym} 820 -70 0 0 {name=l25 lab=da}
 C {lab_pin.sym} 820 -100 0 0 {name=l26 lab=tail}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MPB l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l27 lab=tail}
-C {lab_pin.sym} 980 -100 0 0 {name=l28 lab=fb}
+C {lab_pin.sym} 980 -100 0 0 {name=l28 lab=r}
 C {lab_pin.sym} 1020 -70 0 0 {name=l29 lab=ea}
 C {lab_pin.sym} 1020 -100 0 0 {name=l30 lab=tail}
-T {fb side drives ea: two inversions follow} 1040 -100 0 0 0.2 0.2 {}
+T {r moves with 2/3 of vgh against fb, so r takes the side that drives ea} 1040 -100 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MNA l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l31 lab=da}
@@ -99,10 +99,10 @@ C {lab_pin.sym} 1420 -170 0 0 {name=l49 lab=vgh}
 C {lab_pin.sym} 1420 -200 0 0 {name=l50 lab=vdd}
 T {5 x md, wide enough to stay in weak inversion and saturated at 80 mV of headroom} 1440 -200 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CL w=58u l=58u m=8 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CL w=58u l=58u m=16 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l51 lab=vgh}
 C {lab_pin.sym} 1600 30 0 0 {name=l52 lab=vss}
-T {40 pF sets the dominant pole at vgh} 1620 0 0 0 0.2 0.2 {}
+T {80 pF sets the dominant pole at vgh; the reference leg doubles the loop gain against the old vref, so 40 pF left 30 deg at ff_cold} 1620 0 0 0 0.2 0.2 {}
 
 T {sense divider, three equal units for a 1:3 ratio} 1800 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1800 -200 0 0 {name=RS1 w=1u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=1}
