@@ -43,7 +43,7 @@ T {1:1 copy of iref; its drain sits at vgh / 3 whatever vdd does, so the copy ha
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RREF w=1u l=27.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l17 lab=sense}
 C {lab_pin.sym} 400 30 0 0 {name=l18 lab=r}
-T {6.71 kohm from the sense line: r = vgh - iref x rref settles at fb, so vgh = 1.5 x 1.2 V x 6.71k / 12.07k = 1.0 V; on the sense line so the loop probe opens both paths} 420 0 0 0 0.2 0.2 {}
+T {7.0 kohm from the sense line: r = vgh - icopy x rref settles at fb, so vgh = 1.5 x icopy x rref; the copy runs about 5% under iref at its 0.33 V drain, so 7.0 kohm gives 1.0 V; on the sense line so the loop probe opens both paths} 420 0 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPT l=4u w=32u ng=4 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 0 {name=l19 lab=vdd}
