@@ -6,8 +6,8 @@ PYTHON ?= python3
 LEAVES := line_core bit90 bit180 gain_cell detector test_buffer gate_rail
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl logic-bench datasheet test signoff clean
-all: netlists rtl
+.PHONY: all netlists rtl layout extracted logic-bench datasheet test signoff clean
+all: netlists rtl layout extracted
 
 netlists: $(NETLISTS)
 
@@ -16,6 +16,27 @@ build/xschem/%.spice: xschem/%.sch xschem/*.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o $(@D) -N $(@F) $<
 	@grep -q '^\.ends' $@ || { echo "xschem left $@ without .ends"; rm -f $@; exit 1; }
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/line_core.gds
+
+# magic reads the script and then stdin, so stdin is closed for it to quit on an error
+build/layout/line_core.gds: layout/line_core.tcl layout/marks.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/line_core.log 2>&1
+	@test -s $@ || { tail -n 20 build/layout/line_core.log; echo "magic wrote no $@"; exit 1; }
+	$(PYTHON) layout/marks.py $@
+
+extracted: build/extracted/line_core_rfmode.spice
+
+# signoff's own extraction: an empty core_netlist takes the project's netlist out of the configuration
+build/extracted/line_core.spice: build/layout/line_core.gds build/xschem/line_core.spice signoff/line_core.toml
+	signoff extract signoff/line_core.toml line_core -D core_netlist=
+
+build/extracted/line_core_rfmode.spice: build/extracted/line_core.spice build/xschem/line_core.spice python/phase_shifter/rfmode.py
+	PYTHONPATH=python $(PYTHON) -m phase_shifter.rfmode $< build/xschem/line_core.spice $@
 
 rtl: build/rtl/sequencer.vvp
 

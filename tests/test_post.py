@@ -127,3 +127,37 @@ def test_gain_stage_picks_the_least_stable_part_in_any_place(tmp_path):
     assert figures["s21_db"] == pytest.approx(20.0)
     assert figures["cell_s21_db"] == pytest.approx(-6.0206, abs=1e-3)
     assert figures["s22_max_db"] == pytest.approx(-13.979, abs=1e-3)
+
+
+def write_core(path, farads, hz=140e9):
+    """One block per code state and bank node, as the line_core deck writes them."""
+    lines = []
+    for (state, node), value in farads.items():
+        lines.append("frequency state node current current")
+        current = -1j * 2 * np.pi * hz * value
+        lines.append(f"{hz:.8e} {state} {node} {current.real:.8e} {current.imag:.8e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_line_core_ratios(tmp_path):
+    farads = {(state, node): (30e-15 if state else 20e-15) + node * 1e-15 for state in (0, 15) for node in (1, 2, 3, 4)}
+    write_core(tmp_path / "core.dat", farads)
+    figures = post.line_core(tmp_path)
+    assert figures["c_off_n1_ff"] == pytest.approx(21.0)
+    assert figures["ratio_n1"] == pytest.approx(31 / 21)
+    assert figures["ratio_min"] == pytest.approx(34 / 24)
+
+
+def test_line_core_needs_every_node(tmp_path):
+    farads = {(state, node): 20e-15 for state in (0, 15) for node in (1, 2, 3)}
+    write_core(tmp_path / "core.dat", farads)
+    with pytest.raises(MeasurementError):
+        post.line_core(tmp_path)
+
+
+def test_line_core_refuses_an_inductive_node(tmp_path):
+    farads = {(state, node): 20e-15 for state in (0, 15) for node in (1, 2, 3, 4)}
+    farads[15, 2] = -5e-15
+    write_core(tmp_path / "core.dat", farads)
+    with pytest.raises(MeasurementError):
+        post.line_core(tmp_path)

@@ -98,7 +98,29 @@ def detector(folder):
     return {"slope_min_mv_db": rf.slope_min(np.real(power)[inside], np.real(volts)[inside])}
 
 
-BENCHES = {name: globals()[name] for name in ("chain", "fine", "supply", "gain_stage", "gate_rail", "detector")}
+def line_core(folder, hz=140e9):
+    """Capacitance of each bank node, Im(Y) / omega, with every code off (state 0) and on (state 15)."""
+    capacitance = {}
+    for block in read_blocks(folder / "core.dat"):
+        frequency, state, node, current = need(block, "frequency", "state", "node", "current", where="core.dat")
+        if not np.isclose(np.real(frequency[0]), hz):
+            raise MeasurementError(f"core.dat holds {np.real(frequency[0]):.4g} Hz where {hz:.4g} Hz is needed")
+        # the source's branch current flows into the node from the source's minus side
+        farads = -np.imag(current[0]) / (2 * np.pi * hz)
+        if not farads > 0:
+            raise MeasurementError(f"core.dat: bank node {np.real(node[0]):.0f} is not capacitive ({farads:.3g} F)")
+        capacitance[int(round(np.real(state[0]))), int(round(np.real(node[0])))] = farads
+    if sorted(capacitance) != [(state, node) for state in (0, 15) for node in (1, 2, 3, 4)]:
+        raise MeasurementError("core.dat needs each of the four bank nodes with the codes off (0) and on (15)")
+    figures = {}
+    for node in (1, 2, 3, 4):
+        figures[f"c_off_n{node}_ff"] = capacitance[0, node] * 1e15
+        figures[f"c_on_n{node}_ff"] = capacitance[15, node] * 1e15
+        figures[f"ratio_n{node}"] = capacitance[15, node] / capacitance[0, node]
+    return {"ratio_min": min(figures[f"ratio_n{node}"] for node in (1, 2, 3, 4)), **figures}
+
+
+BENCHES = {name: globals()[name] for name in ("chain", "fine", "supply", "gain_stage", "gate_rail", "detector", "line_core")}
 
 
 def run(measure):
