@@ -6,7 +6,7 @@ PYTHON ?= python3
 LEAVES := line_core bit90 bit180 gain_cell detector test_buffer gate_rail
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout extracted logic-bench datasheet test signoff clean
+.PHONY: all netlists rtl layout extracted layout-plot logic-bench datasheet test signoff clean
 all: netlists rtl layout extracted
 
 netlists: $(NETLISTS)
@@ -25,9 +25,12 @@ layout: build/layout/line_core.gds
 build/layout/line_core.gds: layout/line_core.tcl layout/marks.py
 	@mkdir -p $(@D)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/line_core.log 2>&1
-	@test -s $@ || { tail -n 20 build/layout/line_core.log; echo "magic wrote no $@"; exit 1; }
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/line_core.log 2>&1 && test -s $@ \
+		|| { tail -n 20 build/layout/line_core.log; echo "magic wrote no $@"; exit 1; }
 	$(PYTHON) layout/marks.py $@
+
+layout-plot: build/layout/line_core.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/plots/line_core_layout.png
 
 extracted: build/extracted/line_core_rfmode.spice
 

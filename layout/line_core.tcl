@@ -1,18 +1,16 @@
-# line core of the fine line: four shunt banks and the code drivers
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/line_core.tcl
-
 # unit sizes, equal to the schematic's
 set cap_side 2.35
 set switch_width 28
 set switch_fingers 4
 set switch_length 0.13
-
-# contacts on the middle 60% of each switch finger: the drain columns' metal1 faces
-# the source columns over a shorter run, for about 2% more on-resistance
-set contact_cover 60
 set res_width 0.5
 set gate_res_length 5.6
 set bias_res_length 7.0
+
+# contacts on the middle 60% of each switch finger, so the drain columns face the source
+# columns over a shorter run (2.9 fF on each drain against 3.9 fF with full contacts), for a
+# few percent more on-resistance that the capacitance-only extraction does not show
+set contact_cover 60
 
 # driver widths of each bit: first pmos, first nmos, second pmos, second nmos
 set drivers {
@@ -22,7 +20,8 @@ set drivers {
     b0 {1.0 0.5 1.0 0.5}
 }
 
-# floorplan: each bank's gate lines in unit order, between two dummies
+# floorplan: each bank's gate lines in unit order, between two dummies; the banks sit at
+# the 60 um pitch of the coils' ports
 set unit_pitch 7.0
 set bank_pitch 60.0
 set banks {
@@ -43,7 +42,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a square via of layer at x y, half size half
+# via centred at x y
 proc via {layer x y {half 0.1} {tall 0.1}} {
     rect $layer [expr {$x - $half}] [expr {$y - $tall}] [expr {$x + $half}] [expr {$y + $tall}]
 }
@@ -293,10 +292,10 @@ proc inverter {x pmos nmos} {
     return [list $output_x $centre(p) $gate_x $bottom(n)]
 }
 
-set column 1
+set slot 1
 foreach {bit widths} $drivers {
     lassign $widths width_p1 width_n1 width_p2 width_n2
-    set first [expr {[lindex $units $column] - 0.255}]
+    set first [expr {[lindex $units $slot] - 0.255}]
     set second [expr {$first + $unit_pitch / 2.0}]
     foreach {name width} [list p1 $width_p1 n1 $width_n1 p2 $width_p2 n2 $width_n2] {
         set kind [expr {[string index $name 0] eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
@@ -317,7 +316,7 @@ foreach {bit widths} $drivers {
     set y [dict get $line_y $bit]
     rect metal2 [expr {$output_x2 - 0.1}] [expr {$output_y2 - 0.1}] [expr {$output_x2 + 0.1}] [expr {$y + 0.3}]
     via via2 $output_x2 $y 0.1 0.2
-    incr column
+    incr slot
 }
 
 # driver rails
