@@ -105,7 +105,7 @@ def line_core(folder, hz=140e9):
         frequency, state, node, current = need(block, "frequency", "state", "node", "current", where="core.dat")
         if not np.isclose(np.real(frequency[0]), hz):
             raise MeasurementError(f"core.dat holds {np.real(frequency[0]):.4g} Hz where {hz:.4g} Hz is needed")
-        # the source's branch current flows into the node from the source's minus side
+        # ngspice counts a source's current from its plus node through it, so the node takes -i
         farads = -np.imag(current[0]) / (2 * np.pi * hz)
         if not farads > 0:
             raise MeasurementError(f"core.dat: bank node {np.real(node[0]):.0f} is not capacitive ({farads:.3g} F)")
