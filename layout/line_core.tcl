@@ -1,7 +1,7 @@
 # unit sizes, equal to the schematic's
-set cap_side 2.35
-set switch_width 28
-set switch_fingers 4
+set cap_side 2.2
+set switch_width 20
+set switch_fingers 2
 set switch_length 0.13
 set res_width 0.5
 set gate_res_length 5.6
@@ -136,8 +136,8 @@ proc unit {x line} {
 
     # outer source columns to the guard ring, inner ones over the top gate bar to it
     set reach [expr {$finger / 2.0 - 0.2}]
-    rect metal1 [expr {$x - $switch_x}] -$reach [expr {$x + $column0}] $reach
-    rect metal1 [expr {$x - $column0}] -$reach [expr {$x + $switch_x}] $reach
+    rect metal1 [expr {$x - $switch_x}] -$reach [expr {$x + $column0 + 0.105}] $reach
+    rect metal1 [expr {$x - $column0 - 0.105}] -$reach [expr {$x + $switch_x}] $reach
     set column_top [expr {($finger - 0.14) * $contact_cover / 200.0 - 0.25}]
     for {set column 2} {$column < $switch_fingers} {incr column 2} {
         set cx [expr {$x + $column0 + $column * $column_pitch}]
@@ -153,7 +153,8 @@ proc unit {x line} {
     set last [expr {$x + $column0 + ($switch_fingers - 1) * $column_pitch}]
     for {set cx $first} {$cx <= $last + 0.001} {set cx [expr {$cx + 2 * $column_pitch}]} {
         via via1 $cx 0 0.1 0.3
-        rect metal1 [expr {$cx - 0.105}] -0.3 [expr {$cx + 0.105}] 0.3
+        set contact_end [expr {($finger - 0.14) * $contact_cover / 200.0 + 0.05}]
+        rect metal1 [expr {$cx - 0.105}] -$contact_end [expr {$cx + 0.105}] $contact_end
     }
     rect metal2 [expr {$first - 0.1}] -0.3 [expr {$last + 0.1}] 0.3
     foreach layer {via2 via3 via4} {

@@ -1,7 +1,7 @@
 * fine phase line
 .subckt fine_line in out b0 b1 b2 b3 vgh vss
-.param lsection=170p
-* 170 pH sections with 5 fF units lose about 0.5 dB less at code 15 than 105 pH with 8.3 fF at equal range
+.param lsection=130p
+* 130 pH sections with the drawn 7.3 fF units keep the line off its bragg cutoff at cap wcs
 
 xl1 in n1 coil l={lsection/2}
 xl2 n1 n2 coil l={lsection}

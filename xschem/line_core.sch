@@ -14,12 +14,12 @@ C {iopin.sym} -400 -360 0 0 {name=p7 lab=b2}
 C {iopin.sym} -400 -320 0 0 {name=p8 lab=b3}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=vgh}
 C {iopin.sym} -400 -240 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 220 -100 0 0 {name=C11 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 -100 0 0 {name=C11 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 N 220 -130 220 -160 {lab=n1}
 C {lab_pin.sym} 220 -160 0 0 {name=l1 lab=n1}
 C {lab_pin.sym} 220 -70 0 1 {name=l2 lab=d11}
 N 220 -70 220 -30 {lab=d11}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 0 0 0 {name=M11 l=0.13u w=14.4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 0 0 0 {name=M11 l=0.13u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 220 30 220 60 {lab=vss}
 C {lab_pin.sym} 220 60 0 0 {name=l3 lab=vss}
 N 220 0 250 0 {lab=vss}
@@ -34,12 +34,12 @@ N 320 -50 320 -80 {lab=d11}
 C {lab_pin.sym} 320 -80 0 0 {name=l7 lab=d11}
 N 320 10 320 40 {lab=vss}
 C {lab_pin.sym} 320 40 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 580 -100 0 0 {name=C12 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 580 -100 0 0 {name=C12 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 N 580 -130 580 -160 {lab=n1}
 C {lab_pin.sym} 580 -160 0 0 {name=l9 lab=n1}
 C {lab_pin.sym} 580 -70 0 1 {name=l10 lab=d12}
 N 580 -70 580 -30 {lab=d12}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 560 0 0 0 {name=M12 l=0.13u w=14.4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 560 0 0 0 {name=M12 l=0.13u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 580 30 580 60 {lab=vss}
 C {lab_pin.sym} 580 60 0 0 {name=l11 lab=vss}
 N 580 0 610 0 {lab=vss}
@@ -54,12 +54,12 @@ N 680 -50 680 -80 {lab=d12}
 C {lab_pin.sym} 680 -80 0 0 {name=l15 lab=d12}
 N 680 10 680 40 {lab=vss}
 C {lab_pin.sym} 680 40 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 940 -100 0 0 {name=C13 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 940 -100 0 0 {name=C13 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 N 940 -130 940 -160 {lab=n1}
 C {lab_pin.sym} 940 -160 0 0 {name=l17 lab=n1}
 C {lab_pin.sym} 940 -70 0 1 {name=l18 lab=d13}
 N 940 -70 940 -30 {lab=d13}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 920 0 0 0 {name=M13 l=0.13u w=14.4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 920 0 0 0 {name=M13 l=0.13u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 940 30 940 60 {lab=vss}
 C {lab_pin.sym} 940 60 0 0 {name=l19 lab=vss}
 N 940 0 970 0 {lab=vss}
@@ -74,12 +74,12 @@ N 1040 -50 1040 -80 {lab=d13}
 C {lab_pin.sym} 1040 -80 0 0 {name=l23 lab=d13}
 N 1040 10 1040 40 {lab=vss}
 C {lab_pin.sym} 1040 40 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 -100 0 0 {name=C14 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -100 0 0 {name=C14 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 N 1300 -130 1300 -160 {lab=n1}
 C {lab_pin.sym} 1300 -160 0 0 {name=l25 lab=n1}
 C {lab_pin.sym} 1300 -70 0 1 {name=l26 lab=d14}
 N 1300 -70 1300 -30 {lab=d14}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1280 0 0 0 {name=M14 l=0.13u w=14.4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1280 0 0 0 {name=M14 l=0.13u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 1300 30 1300 60 {lab=vss}
 C {lab_pin.sym} 1300 60 0 0 {name=l27 lab=vss}
 N 1300 0 1330 0 {lab=vss}
@@ -95,12 +95,12 @@ C {lab_pin.sym} 1400 -80 0 0 {name=l31 lab=d14}
 N 1400 10 1400 40 {lab=vss}
 C {lab_pin.sym} 1400 40 0 0 {name=l32 lab=vss}
 T {bank a} 60 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 220 320 0 0 {name=C21 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 320 0 0 {name=C21 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 N 220 290 220 260 {lab=n2}
 C {lab_pin.sym} 220 260 0 0 {name=l33 lab=n2}
 C {lab_pin.sym} 220 350 0 1 {name=l34 lab=d21}
 N 220 350 220 390 {lab=d21}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 420 0 0 {name=M21 l=0.13u w=14.4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 420 0 0 {name=M21 l=0.13u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 220 450 220 480 {lab=vss}
 C {lab_pin.sym} 220 480 0 0 {name=l35 lab=vss}
 N 220 420 250 420 {lab=vss}
@@ -115,12 +115,12 @@ N 320 370 320 340 {lab=d21}
 C {lab_pin.sym} 320 340 0 0 {name=l39 lab=d21}
 N 320 430 320 460 {lab=vss}
 C {lab_pin.sym} 320 460 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 580 320 0 0 {name=C22 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 580 320 0 0 {name=C22 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 N 580 290 580 260 {lab=n2}
 C {lab_pin.sym} 580 260 0 0 {name=l41 lab=n2}
 C {lab_pin.sym} 580 350 0 1 {name=l42 lab=d22}
 N 580 350 580 390 {lab=d22}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 560 420 0 0 {name=M22 l=0.13u w=14.4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 560 420 0 0 {name=M22 l=0.13u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 580 450 580 480 {lab=vss}
 C {lab_pin.sym} 580 480 0 0 {name=l43 lab=vss}
 N 580 420 610 420 {lab=vss}
@@ -135,12 +135,12 @@ N 680 370 680 340 {lab=d22}
 C {lab_pin.sym} 680 340 0 0 {name=l47 lab=d22}
 N 680 430 680 460 {lab=vss}
 C {lab_pin.sym} 680 460 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 940 320 0 0 {name=C23 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 940 320 0 0 {name=C23 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 N 940 290 940 260 {lab=n2}
 C {lab_pin.sym} 940 260 0 0 {name=l49 lab=n2}
 C {lab_pin.sym} 940 350 0 1 {name=l50 lab=d23}
 N 940 350 940 390 {lab=d23}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 920 420 0 0 {name=M23 l=0.13u w=14.4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 920 420 0 0 {name=M23 l=0.13u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 940 450 940 480 {lab=vss}
 C {lab_pin.sym} 940 480 0 0 {name=l51 lab=vss}
 N 940 420 970 420 {lab=vss}
@@ -155,12 +155,12 @@ N 1040 370 1040 340 {lab=d23}
 C {lab_pin.sym} 1040 340 0 0 {name=l55 lab=d23}
 N 1040 430 1040 460 {lab=vss}
 C {lab_pin.sym} 1040 460 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 320 0 0 {name=C24 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 320 0 0 {name=C24 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 N 1300 290 1300 260 {lab=n2}
 C {lab_pin.sym} 1300 260 0 0 {name=l57 lab=n2}
 C {lab_pin.sym} 1300 350 0 1 {name=l58 lab=d24}
 N 1300 350 1300 390 {lab=d24}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1280 420 0 0 {name=M24 l=0.13u w=14.4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1280 420 0 0 {name=M24 l=0.13u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 1300 450 1300 480 {lab=vss}
 C {lab_pin.sym} 1300 480 0 0 {name=l59 lab=vss}
 N 1300 420 1330 420 {lab=vss}
@@ -176,12 +176,12 @@ C {lab_pin.sym} 1400 340 0 0 {name=l63 lab=d24}
 N 1400 430 1400 460 {lab=vss}
 C {lab_pin.sym} 1400 460 0 0 {name=l64 lab=vss}
 T {bank b} 60 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 220 740 0 0 {name=C31 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 740 0 0 {name=C31 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 N 220 710 220 680 {lab=n3}
 C {lab_pin.sym} 220 680 0 0 {name=l65 lab=n3}
 C {lab_pin.sym} 220 770 0 1 {name=l66 lab=d31}
 N 220 770 220 810 {lab=d31}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 840 0 0 {name=M31 l=0.13u w=14.4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 840 0 0 {name=M31 l=0.13u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 220 870 220 900 {lab=vss}
 C {lab_pin.sym} 220 900 0 0 {name=l67 lab=vss}
 N 220 840 250 840 {lab=vss}
@@ -196,12 +196,12 @@ N 320 790 320 760 {lab=d31}
 C {lab_pin.sym} 320 760 0 0 {name=l71 lab=d31}
 N 320 850 320 880 {lab=vss}
 C {lab_pin.sym} 320 880 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 580 740 0 0 {name=C32 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 580 740 0 0 {name=C32 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 N 580 710 580 680 {lab=n3}
 C {lab_pin.sym} 580 680 0 0 {name=l73 lab=n3}
 C {lab_pin.sym} 580 770 0 1 {name=l74 lab=d32}
 N 580 770 580 810 {lab=d32}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 560 840 0 0 {name=M32 l=0.13u w=14.4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 560 840 0 0 {name=M32 l=0.13u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 580 870 580 900 {lab=vss}
 C {lab_pin.sym} 580 900 0 0 {name=l75 lab=vss}
 N 580 840 610 840 {lab=vss}
@@ -216,12 +216,12 @@ N 680 790 680 760 {lab=d32}
 C {lab_pin.sym} 680 760 0 0 {name=l79 lab=d32}
 N 680 850 680 880 {lab=vss}
 C {lab_pin.sym} 680 880 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 940 740 0 0 {name=C33 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 940 740 0 0 {name=C33 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 N 940 710 940 680 {lab=n3}
 C {lab_pin.sym} 940 680 0 0 {name=l81 lab=n3}
 C {lab_pin.sym} 940 770 0 1 {name=l82 lab=d33}
 N 940 770 940 810 {lab=d33}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 920 840 0 0 {name=M33 l=0.13u w=14.4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 920 840 0 0 {name=M33 l=0.13u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 940 870 940 900 {lab=vss}
 C {lab_pin.sym} 940 900 0 0 {name=l83 lab=vss}
 N 940 840 970 840 {lab=vss}
@@ -236,12 +236,12 @@ N 1040 790 1040 760 {lab=d33}
 C {lab_pin.sym} 1040 760 0 0 {name=l87 lab=d33}
 N 1040 850 1040 880 {lab=vss}
 C {lab_pin.sym} 1040 880 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 740 0 0 {name=C34 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 740 0 0 {name=C34 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 N 1300 710 1300 680 {lab=n3}
 C {lab_pin.sym} 1300 680 0 0 {name=l89 lab=n3}
 C {lab_pin.sym} 1300 770 0 1 {name=l90 lab=d34}
 N 1300 770 1300 810 {lab=d34}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1280 840 0 0 {name=M34 l=0.13u w=14.4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1280 840 0 0 {name=M34 l=0.13u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 1300 870 1300 900 {lab=vss}
 C {lab_pin.sym} 1300 900 0 0 {name=l91 lab=vss}
 N 1300 840 1330 840 {lab=vss}
@@ -257,12 +257,12 @@ C {lab_pin.sym} 1400 760 0 0 {name=l95 lab=d34}
 N 1400 850 1400 880 {lab=vss}
 C {lab_pin.sym} 1400 880 0 0 {name=l96 lab=vss}
 T {bank c} 60 640 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 220 1160 0 0 {name=C41 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 1160 0 0 {name=C41 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 N 220 1130 220 1100 {lab=n4}
 C {lab_pin.sym} 220 1100 0 0 {name=l97 lab=n4}
 C {lab_pin.sym} 220 1190 0 1 {name=l98 lab=d41}
 N 220 1190 220 1230 {lab=d41}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 1260 0 0 {name=M41 l=0.13u w=14.4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 1260 0 0 {name=M41 l=0.13u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 220 1290 220 1320 {lab=vss}
 C {lab_pin.sym} 220 1320 0 0 {name=l99 lab=vss}
 N 220 1260 250 1260 {lab=vss}
@@ -277,12 +277,12 @@ N 320 1210 320 1180 {lab=d41}
 C {lab_pin.sym} 320 1180 0 0 {name=l103 lab=d41}
 N 320 1270 320 1300 {lab=vss}
 C {lab_pin.sym} 320 1300 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 580 1160 0 0 {name=C42 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 580 1160 0 0 {name=C42 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 N 580 1130 580 1100 {lab=n4}
 C {lab_pin.sym} 580 1100 0 0 {name=l105 lab=n4}
 C {lab_pin.sym} 580 1190 0 1 {name=l106 lab=d42}
 N 580 1190 580 1230 {lab=d42}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 560 1260 0 0 {name=M42 l=0.13u w=14.4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 560 1260 0 0 {name=M42 l=0.13u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 580 1290 580 1320 {lab=vss}
 C {lab_pin.sym} 580 1320 0 0 {name=l107 lab=vss}
 N 580 1260 610 1260 {lab=vss}
@@ -297,12 +297,12 @@ N 680 1210 680 1180 {lab=d42}
 C {lab_pin.sym} 680 1180 0 0 {name=l111 lab=d42}
 N 680 1270 680 1300 {lab=vss}
 C {lab_pin.sym} 680 1300 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 940 1160 0 0 {name=C43 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 940 1160 0 0 {name=C43 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 N 940 1130 940 1100 {lab=n4}
 C {lab_pin.sym} 940 1100 0 0 {name=l113 lab=n4}
 C {lab_pin.sym} 940 1190 0 1 {name=l114 lab=d43}
 N 940 1190 940 1230 {lab=d43}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 920 1260 0 0 {name=M43 l=0.13u w=14.4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 920 1260 0 0 {name=M43 l=0.13u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 940 1290 940 1320 {lab=vss}
 C {lab_pin.sym} 940 1320 0 0 {name=l115 lab=vss}
 N 940 1260 970 1260 {lab=vss}
@@ -317,12 +317,12 @@ N 1040 1210 1040 1180 {lab=d43}
 C {lab_pin.sym} 1040 1180 0 0 {name=l119 lab=d43}
 N 1040 1270 1040 1300 {lab=vss}
 C {lab_pin.sym} 1040 1300 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 1160 0 0 {name=C44 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 1160 0 0 {name=C44 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 N 1300 1130 1300 1100 {lab=n4}
 C {lab_pin.sym} 1300 1100 0 0 {name=l121 lab=n4}
 C {lab_pin.sym} 1300 1190 0 1 {name=l122 lab=d44}
 N 1300 1190 1300 1230 {lab=d44}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1280 1260 0 0 {name=M44 l=0.13u w=14.4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1280 1260 0 0 {name=M44 l=0.13u w=20u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 N 1300 1290 1300 1320 {lab=vss}
 C {lab_pin.sym} 1300 1320 0 0 {name=l123 lab=vss}
 N 1300 1260 1330 1260 {lab=vss}
@@ -338,8 +338,8 @@ C {lab_pin.sym} 1400 1180 0 0 {name=l127 lab=d44}
 N 1400 1270 1400 1300 {lab=vss}
 C {lab_pin.sym} 1400 1300 0 0 {name=l128 lab=vss}
 T {bank d} 60 1060 0 0 0.3 0.3 {}
-T {unit cap 1.83 x 1.83 um (5.0 fF): 95 deg of range at ff_cold, the worst corner, and no more} 240 -230 0 0 0.2 0.2 {}
-T {switch w=14.4u ng=2, ron near 50 ohm, on/off ratio near 1.7 with the 5 fF unit} 240 -250 0 0 0.2 0.2 {}
+T {unit cap 2.2 x 2.2 um (7.3 fF): about 92 deg of range at ss_hot and ff_cold on the extracted core, with the drains carrying 2.5 fF of wiring} 240 -230 0 0 0.2 0.2 {}
+T {switch w=20u ng=2, ron near 36 ohm; two fingers keep the drain to one column between two sources} 240 -250 0 0 0.2 0.2 {}
 T {gate rppd 5.6 um (3 kohm) floats the gate at rf and keeps the gate edge near 0.3 ns} 240 -270 0 0 0.2 0.2 {}
 T {drain rhigh 7 um (21 kohm) holds an off drain at 0 v} 240 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -450 0 0 0 {name=MP01 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
