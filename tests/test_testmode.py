@@ -16,9 +16,16 @@ def square_law(power_dbm, volts_per_mw=0.05):
 def test_to_dbm_inverts_the_transfer():
     power = np.arange(-36.0, 1.0, 3.0)
     rise = square_law(power) - 1.1
-    assert testmode.to_dbm([square_law(-20.0) - 1.1], power, rise) == pytest.approx([-20.0], abs=0.3)
-    outside = testmode.to_dbm([square_law(5.0) - 1.1, -1e-3], power, rise)
+    found = testmode.to_dbm([square_law(-20.0) - 1.1, square_law(-10.5) - 1.1], power, rise)
+    assert found == pytest.approx([-20.0, -10.5], abs=0.01)
+    outside = testmode.to_dbm([square_law(5.0) - 1.1, square_law(-40.0) - 1.1, -1e-3, 0.0], power, rise)
     assert np.all(np.isnan(outside))
+
+
+def test_rise_at_reads_the_transfer_between_its_points():
+    power = np.arange(-36.0, 1.0, 3.0)
+    rise = square_law(power) - 1.1
+    assert testmode.rise_at([-20.0, -5.0], power, rise) == pytest.approx(square_law([-20.0, -5.0]) - 1.1, rel=1e-6)
 
 
 def test_transfer_must_rise(tmp_path):
@@ -70,3 +77,105 @@ def test_pin_gain_is_the_least_slope(tmp_path):
     assert testmode.pin_gain(tmp_path, 1.1, 1.4) == pytest.approx(0.6, abs=1e-6)
     with pytest.raises(MeasurementError):
         testmode.pin_gain(tmp_path, 2.0, 2.5)
+
+
+def transfer_curve():
+    power = np.arange(-36.0, 1.0, 3.0)
+    return power, square_law(power) - 1.1
+
+
+def test_tone_steps_up_until_the_reference_reads_in_range():
+    power, rise = transfer_curve()
+    levels = testmode.tone_levels()
+    assert levels[0] == testmode.TONE_START_DBM and np.all(np.diff(levels) == testmode.TONE_STEP_DB)
+    # a chain of -7.2 dB: -22.2 dBm at the -15 dBm step is still below the range, -19.2 dBm at -12 dBm is in it
+    readings = square_law(levels - 7.2) - 1.1
+    chosen = int(np.nonzero(levels == -12.0)[0][0])
+    for count in range(1, chosen + 1):
+        assert testmode.choose_tone(levels[:count], readings[:count], power, rise) is None
+    assert testmode.choose_tone(levels[:chosen + 1], readings[:chosen + 1], power, rise) == pytest.approx(-12.0)
+    # a gain 7.2 dB higher stops two steps earlier, and one 2 dB lower steps on
+    assert testmode.choose_tone(levels[:chosen - 1], square_law(levels[:chosen - 1]) - 1.1, power, rise) == pytest.approx(-18.0)
+    assert testmode.choose_tone(levels[:chosen - 1], square_law(levels[:chosen - 1] - 2) - 1.1, power, rise) is None
+
+
+def test_tone_steps_fail_outside_their_plan():
+    power, rise = transfer_curve()
+    levels = testmode.tone_levels()
+    with pytest.raises(MeasurementError, match="above"):
+        testmode.choose_tone(levels[:1], square_law([levels[0] + 50]) - 1.1, power, rise)
+    with pytest.raises(MeasurementError, match="below"):
+        testmode.choose_tone(levels, square_law(levels - 30) - 1.1, power, rise)
+    with pytest.raises(MeasurementError, match="run on"):
+        testmode.choose_tone(levels[:15], square_law(levels[:15]) - 1.1, power, rise)
+    with pytest.raises(MeasurementError, match="planned"):
+        testmode.choose_tone(levels[1:3], square_law(levels[1:3]) - 1.1, power, rise)
+    with pytest.raises(MeasurementError, match="planned"):
+        testmode.choose_tone(np.array([]), np.array([]), power, rise)
+
+
+def test_tone_readings_take_each_appended_run(tmp_path):
+    text = ""
+    for level, reading in ((-42.0, 1.1002), (-39.0, 1.1004)):
+        text += "tone_dbm reading early tone_off\n" + f"{level:.6e} {reading:.6e} {reading:.6e} 1.1\n"
+    (tmp_path / "tone.dat").write_text(text)
+    levels, rises = testmode.tone_readings(tmp_path)
+    assert list(levels) == [-42.0, -39.0]
+    assert rises == pytest.approx([2e-4, 4e-4])
+    (tmp_path / "tone.dat").write_text("tone_dbm reading early\n-42 1.1 1.1\n")
+    with pytest.raises(MeasurementError):
+        testmode.tone_readings(tmp_path)
+
+
+def test_fundamental_ignores_offset_and_harmonics():
+    time = np.sort(np.random.default_rng(1).uniform(0, 200e-12, 4000))
+    tone = 2 * np.pi * testmode.TONE_HZ * time
+    volts = 0.7 + 0.05 * np.sin(tone + 0.3) + 0.02 * np.cos(2 * tone) + 0.01 * np.sin(3 * tone)
+    assert testmode.fundamental(time, volts, 10e-12, 190e-12) == pytest.approx(0.05, rel=2e-3)
+    assert testmode.fundamental(time, -volts, 10e-12, 190e-12) == pytest.approx(0.05, rel=2e-3)
+    with pytest.raises(MeasurementError):
+        testmode.fundamental(time, volts, 150e-12, 300e-12)
+    with pytest.raises(MeasurementError):
+        testmode.fundamental(time, volts, 10e-12, 12e-12)
+
+
+def soft_limiter(levels, gain_db=12.0, saturation_dbm=0.0):
+    """Output in dBm of an amplifier whose output power saturates as P / (1 + P / Psat)."""
+    linear = 10 ** ((levels + gain_db) / 10)
+    return 10 * np.log10(linear / (1 + linear / 10 ** (saturation_dbm / 10)))
+
+
+def test_compression_point_of_a_soft_limiter():
+    # the gain of P / (1 + P / Psat) is 1 dB down where P = 0.259 Psat, at an output of Psat - 6.87 dB
+    levels = np.arange(-45.0, 1.0, 3.0)
+    out, given = testmode.compression_point(levels, soft_limiter(levels))
+    assert out == pytest.approx(-6.87, abs=0.05)
+    assert given == pytest.approx(-6.87 + 1 - 12, abs=0.05)
+    for gain, saturation in ((20, 3), (20, -3.5), (5, 1)):
+        out, _ = testmode.compression_point(levels, soft_limiter(levels, gain, saturation))
+        assert out == pytest.approx(saturation - 6.87, abs=0.15)
+    with pytest.raises(MeasurementError):
+        testmode.compression_point(levels, levels + 12.0)
+
+
+def write_sweep(path, levels, outputs, dwell=200e-12, names=("time", "v(power)", "v(rfout)")):
+    rows = []
+    for index, (level, output) in enumerate(zip(levels, outputs)):
+        amplitude = np.sqrt(2 * 50 * 1e-3 * 10 ** (output / 10))
+        for time in np.linspace(index * dwell + 1e-12, (index + 1) * dwell, 400):
+            rows.append((time, level, amplitude * np.sin(2 * np.pi * testmode.TONE_HZ * time)))
+    write_table(path, names, rows)
+
+
+def test_sweep_reads_each_level(tmp_path):
+    levels = np.arange(-45.0, 1.0, 3.0)
+    write_sweep(tmp_path / "compression.dat", levels, soft_limiter(levels))
+    found, outputs = testmode.sweep(tmp_path)
+    assert found == pytest.approx(levels)
+    assert outputs == pytest.approx(soft_limiter(levels), abs=0.02)
+    write_sweep(tmp_path / "compression.dat", levels, soft_limiter(levels), names=("time", "v(power)", "v(out)"))
+    with pytest.raises(MeasurementError):
+        testmode.sweep(tmp_path)
+    write_sweep(tmp_path / "compression.dat", levels[:2], soft_limiter(levels[:2]))
+    with pytest.raises(MeasurementError):
+        testmode.sweep(tmp_path)

@@ -1,4 +1,4 @@
-testmode sequence: the quick test run by the sequencer at a 100 MHz tester clock with a -15 dBm tone
+testmode sequence: the quick test run by the sequencer at a 250 MHz tester clock, the tone at the level that the tone steps chose
 .include header.spice
 .include cells.spice
 .include spice/coil.spice
@@ -7,6 +7,7 @@ testmode sequence: the quick test run by the sequencer at a 100 MHz tester clock
 .include spice/rf_chain.spice
 .include phase_shifter.spice
 .include benches/host_ref.spice
+.include tone_level.spice
 
 xhost iref 0 host_ref
 vsupply vdd 0 dc {vdd}
@@ -17,12 +18,19 @@ ctester atest 0 20p
 rtester atest 0 1meg
 rload rfout 0 50
 
-* reset, test_en at 1.5 ns, tone off until 45 ns, tck edges from 50 ns
-* the detector's bias and its transistors' self-heating (about 5 ns) settle for 40 ns before the tone-off reading
+* test_en high and the detector biased from the operating point on, as after a long wait in test mode:
+* the sequencer's outputs are low at the operating point, so det_en is set there, and the detector then
+* settles within 3 ns of the start, against 40 ns from a rise of test_en inside the run
+* reset, tone-off reading from 3 to 4 ns, tone on at 4 ns, tck edges every 4 ns from 5 ns
+.ic v(xdut.det_en)={vdd}
+.param period=4n first_edge=5n
+.csparam period = {period}
+.csparam first_edge = {first_edge}
 vrst rst_n 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 1n 0 1.05n {vdd})
-vtest test_en 0 pwl(0 0 1.5n 0 1.55n {vdd})
+vtest test_en 0 dc {vdd}
 vfull test_full 0 dc 0
-vtck tck 0 pulse(0 {vdd} 49.95n 50p 50p 4.95n 10n)
+vtck tck 0 pulse(0 {vdd} {first_edge - 25p} 50p 50p {period / 2 - 50p} {period})
+* code pins low, so that the switches keep their operating-point state up to the first tck edge
 vcode0 code0 0 dc 0
 vcode1 code1 0 dc 0
 vcode2 code2 0 dc 0
@@ -30,14 +38,15 @@ vcode3 code3 0 dc 0
 vcode4 code4 0 dc 0
 vcode5 code5 0 dc 0
 
-* -15 dBm available from 50 ohm: 112.5 mV open-circuit peak
-venvelope envelope 0 pwl(0 0 45n 0 45.05n 1)
-btone tone 0 v = v(envelope) * 0.1125 * sin(2 * pi * 140e9 * time)
+* tone_dbm available from 50 ohm, from tone_level.spice
+.csparam tone_level = {tone_dbm}
+venvelope envelope 0 pwl(0 0 4n 0 4.05n 1)
+btone tone 0 v = v(envelope) * 2 * sqrt(0.1 * pow(10, tone_dbm / 10)) * sin(2 * pi * 140e9 * time)
 rsource tone rfin 50
 
 * ngspice holds trtol at 1 beside XSPICE devices, so a 140 GHz tone at reltol=1e-4 with gear takes hours:
-* the tone's decks run at reltol=1e-3 with trapezoidal steps and trtol=1, whose detector reading lies within
-* 0.1 dB of a run at reltol=1e-4 and 0.25 ps, and the step follows the truncation error alone
+* the tone's decks run at reltol=1e-3 with trapezoidal steps and trtol=1, and no step over 0.25 ps,
+* because longer ones let trapezoidal integration detune the 140 GHz networks
 .option reltol=1e-3 method=trap trtol=1
 
 .control
@@ -46,23 +55,29 @@ set num_threads=1
 save v(xdut.xchain.ndet) v(test_done)
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 130n
-meas tran tone_off avg v(xdut.xchain.ndet) from=40n to=45n
+let stop_time = first_edge + 8 * period
+tran 0.1n $&stop_time 0 0.25p
+meas tran tone_off avg v(xdut.xchain.ndet) from=3n to=4n
+
+* each code read over the last 1 ns of its cycle, its two halves apart, ending 100 ps before the next edge
 let reading = vector(8)
 let early = vector(8)
 let k = 0
 while k < 8
-  let window_start = 57n + 10n * k
-  let window_middle = 58.5n + 10n * k
-  let window_end = 60n + 10n * k
+  let window_end = first_edge + (k + 1) * period - 100p
+  let window_middle = window_end - 0.5n
+  let window_start = window_end - 1n
   meas tran late_half avg v(xdut.xchain.ndet) from=$&window_middle to=$&window_end
   meas tran early_half avg v(xdut.xchain.ndet) from=$&window_start to=$&window_middle
   let reading[k] = late_half
   let early[k] = early_half
   let k = k + 1
 end
-meas tran done_before find v(test_done) at=119n
-meas tran done_after find v(test_done) at=129n
+let before = first_edge + 7 * period - 100p
+let after = stop_time - 100p
+meas tran done_before find v(test_done) at=$&before
+meas tran done_after find v(test_done) at=$&after
+
 setplot new
 let step = vector(8)
 let reading = tran1.reading
@@ -70,7 +85,13 @@ let early = tran1.early
 let tone_off = vector(8) * 0 + tran1.tone_off
 let done_before = vector(8) * 0 + tran1.done_before
 let done_after = vector(8) * 0 + tran1.done_after
+let tone_dbm = vector(8) * 0 + tone_level
 setscale step
-wrdata sequence.dat reading early tone_off done_before done_after
+wrdata sequence.dat reading early tone_off done_before done_after tone_dbm
+
+* the detector's level every 0.1 ns, to show each code settling within its cycle
+setplot tran1
+linearize v(xdut.xchain.ndet)
+wrdata sequence_detector.dat v(xdut.xchain.ndet)
 .endc
 .end

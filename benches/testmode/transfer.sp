@@ -30,7 +30,8 @@ rload rfout 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p 35.5n 0 1p
+* no step over 0.25 ps: longer ones let trapezoidal integration detune the detector's 140 GHz input
+tran 1p 35.5n 0 0.25p
 * power delivered to the 50 ohm load at rfout, as the chain's S21 gives it, from the node's own rms
 let power_dbm = vector(13)
 let vout = vector(13)

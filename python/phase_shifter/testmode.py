@@ -12,20 +12,47 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
 from . import rf
 from .post import run, states
 from .wrdata import MeasurementError, need, read_blocks
 
 QUICK_CODES = [0, 15, 16, 31, 32, 47, 48, 63]
-TONE_DBM = -15.0
 TOLERANCE_DB = 1.0
 SETTLED_DB = 0.25
-DECKS = ("gain", "transfer", "pin", "onehot", "sequence")
+DECKS = ("gain", "transfer", "pin", "onehot", "compression")
+
+# tone setting: code 0 has about the most gain of the quick codes, so the tone that puts it at the foot
+# of the detector's range keeps every code well below the gain stage's compression
+REFERENCE_CODE = 0
+TONE_START_DBM = -54.0
+TONE_STEP_DB = 3.0
+TONE_STEPS = 18
+DETECTOR_RANGE_DBM = (-20.0, -5.0)
+
+TONE_HZ = 140e9
+COMPRESSION_DB = 1.0
+
+
+def run_deck(root, folder, name):
+    shutil.copy(root / f"benches/testmode/{name}.sp", folder / f"{name}.sp")
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
+    if done.returncode or errors:
+        raise MeasurementError(f"{name}.sp failed: {(errors or [f'exit code {done.returncode}'])[0]}; see {log}")
+
+
+def set_tone(folder, level):
+    (folder / "tone_level.spice").write_text(f".param tone_dbm={level:.6g}\n")
 
 
 def run_decks(root, folder):
-    """Copy each deck into the run folder and run it there, one ngspice at a time."""
+    """Run each deck in the run folder, one ngspice at a time, then step the tone and run the sequence at it."""
     for given, name in ((os.environ["SIGNOFF_HEADER"], "header.spice"), (os.environ["SIGNOFF_NETLIST"], "cells.spice")):
         if Path(given).resolve() != (folder / name).resolve():
             shutil.copy(given, folder / name)
@@ -34,15 +61,21 @@ def run_decks(root, folder):
     (folder / "sequencer.vvp").symlink_to(root / "build/rtl/sequencer.vvp")
     top = (root / "spice/phase_shifter.spice").read_text()
     (folder / "phase_shifter.spice").write_text(top.replace("$ROOT/build/rtl/sequencer.vvp", "./sequencer.vvp"))
+    for name in (*DECKS, "tone", "sequence"):
+        (folder / f"{name}.dat").unlink(missing_ok=True)
     for name in DECKS:
-        shutil.copy(root / f"benches/testmode/{name}.sp", folder / f"{name}.sp")
-        log = folder / f"{name}.log"
-        with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
-        if done.returncode or errors:
-            raise MeasurementError(f"{name}.sp failed: {(errors or [f'exit code {done.returncode}'])[0]}; see {log}")
+        run_deck(root, folder, name)
+
+    power, transfer_rise, _ = transfer(folder)
+    chosen = None
+    for level in tone_levels():
+        set_tone(folder, level)
+        run_deck(root, folder, "tone")
+        chosen = choose_tone(*tone_readings(folder), power, transfer_rise)
+        if chosen is not None:
+            break
+    set_tone(folder, chosen)
+    run_deck(root, folder, "sequence")
 
 
 def one_table(path):
@@ -52,10 +85,10 @@ def one_table(path):
     return blocks[0]
 
 
-def predicted_dbm(folder):
+def predicted_dbm(folder, tone_dbm):
     """Power at rfout for each quick code, from the chain's S21 at 140 GHz."""
     nets = states(folder / "gain.dat", count=len(QUICK_CODES))
-    return np.array([TONE_DBM + rf.db(net.s[rf.at(net), 1, 0]) for net in nets])
+    return np.array([tone_dbm + rf.db(net.s[rf.at(net), 1, 0]) for net in nets])
 
 
 def transfer(folder):
@@ -63,17 +96,107 @@ def transfer(folder):
     table = one_table(folder / "transfer.dat")
     power, volts, off = need(table, "power_dbm", "vout", "tone_off", where="transfer.dat")
     rise = np.real(volts) - np.real(off)[0]
-    if np.any(np.diff(rise) <= 0):
-        raise MeasurementError("the detector's transfer does not rise with power")
+    if rise[0] <= 0 or np.any(np.diff(rise) <= 0):
+        raise MeasurementError("the detector's transfer does not rise with power from above its tone-off level")
     return np.real(power), rise, float(np.real(off)[0])
 
 
 def to_dbm(rise, power, transfer_rise):
-    """Powers whose detector rise is the one read; nan outside the transfer's range."""
-    rise = np.asarray(rise, float)
-    found = np.interp(rise, transfer_rise, power)
-    found[(rise < transfer_rise[0]) | (rise > transfer_rise[-1])] = np.nan
+    """Powers whose detector rise is the one read; nan outside the transfer's range.
+
+    The rise is interpolated on a log scale, where a square-law detector is a straight line in dBm.
+    """
+    rise = np.atleast_1d(np.asarray(rise, float))
+    found = np.full(rise.shape, np.nan)
+    inside = (rise >= transfer_rise[0]) & (rise <= transfer_rise[-1])
+    found[inside] = np.interp(np.log(rise[inside]), np.log(transfer_rise), power)
     return found
+
+
+def rise_at(dbm, power, transfer_rise):
+    return np.exp(np.interp(dbm, power, np.log(transfer_rise)))
+
+
+def tone_levels():
+    return TONE_START_DBM + TONE_STEP_DB * np.arange(TONE_STEPS)
+
+
+def tone_readings(folder):
+    """(tone levels in dBm, detector rise over the tone-off level) of each tone step run so far."""
+    levels, rises = [], []
+    for block in read_blocks(folder / "tone.dat"):
+        level, reading, off = need(block, "tone_dbm", "reading", "tone_off", where="tone.dat")
+        levels.append(float(np.real(level)[0]))
+        rises.append(float(np.real(reading)[0] - np.real(off)[0]))
+    return np.array(levels), np.array(rises)
+
+
+def choose_tone(levels, rises, power, transfer_rise):
+    """The first tone level at which the reference code reads inside the detector's range; None to step up."""
+    planned = tone_levels()
+    if not 0 < len(levels) <= len(planned) or not np.allclose(levels, planned[:len(levels)]):
+        raise MeasurementError(f"tone steps at {list(levels)} dBm where {planned[0]:g} dBm up in {TONE_STEP_DB:g} dB steps are planned")
+    low, high = rise_at(DETECTOR_RANGE_DBM, power, transfer_rise)
+    for index, (level, rise) in enumerate(zip(levels, rises)):
+        if rise > high:
+            raise MeasurementError(f"code {REFERENCE_CODE} reads above the detector's range at {level:g} dBm, the first step in range")
+        if rise >= low:
+            if index != len(levels) - 1:
+                raise MeasurementError(f"tone steps run on past {level:g} dBm, where code {REFERENCE_CODE} first read in range")
+            return float(level)
+    if len(levels) == len(planned):
+        raise MeasurementError(f"code {REFERENCE_CODE} reads below the detector's range up to {levels[-1]:g} dBm")
+    return None
+
+
+def fundamental(time, volts, start, stop, frequency=TONE_HZ, harmonics=5):
+    """Peak amplitude at frequency from start to stop, fitted by least squares with the offset and harmonics."""
+    inside = (time >= start) & (time <= stop)
+    if (stop - start) * frequency < 1 or time[0] > start or time[-1] < stop or inside.sum() < 8 * harmonics:
+        raise MeasurementError(f"no whole period of the tone inside {start:g} to {stop:g} s in the data")
+    phase = 2 * np.pi * frequency * (time[inside] - start)
+    columns = [np.ones_like(phase)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    fit = np.linalg.lstsq(np.array(columns).T, volts[inside], rcond=None)[0]
+    return float(np.hypot(fit[1], fit[2]))
+
+
+def sweep(folder):
+    """(available power in dBm, power delivered to the 50 ohm load at rfout in dBm) of each step of the compression deck.
+
+    Each level is read over the second half of the time that the staircase holds it.
+    """
+    time, power, volts = (np.real(vector) for vector in need(
+        one_table(folder / "compression.dat"), "time", "v(power)", "v(rfout)", where="compression.dat"))
+    starts = np.concatenate(([0], np.nonzero(np.abs(np.diff(power)) > 1e-6)[0] + 1))
+    levels, outputs = [], []
+    for first, last in zip(starts, np.append(starts[1:], len(time))):
+        held = slice(first, last)
+        if np.ptp(power[held]) > 1e-6 or last - first < 2:
+            continue
+        start, stop = time[first], time[last - 1]
+        amplitude = fundamental(time, volts, (start + stop) / 2, stop)
+        levels.append(power[first])
+        outputs.append(10 * np.log10(amplitude ** 2 / 2 / 50 / 1e-3))
+    if len(levels) < 3 or np.any(np.diff(levels) <= 0):
+        raise MeasurementError("compression.dat needs at least three rising tone levels")
+    return np.array(levels), np.array(outputs)
+
+
+def compression_point(levels, outputs):
+    """(output power, available input power) in dBm where the gain has fallen 1 dB below that of the lowest level.
+
+    The gain is interpolated by monotone cubic pieces, because between 3 dB steps its bend is far from straight.
+    """
+    gain = outputs - levels
+    target = gain[0] - COMPRESSION_DB
+    below = np.nonzero(gain < target)[0]
+    if not below.size:
+        raise MeasurementError(f"the gain stage does not compress by {COMPRESSION_DB:g} dB up to {levels[-1]:g} dBm")
+    curve = PchipInterpolator(levels, gain)
+    level = brentq(lambda power: curve(power) - target, levels[below[0] - 1], levels[below[0]])
+    return float(level + curve(level)), float(level)
 
 
 def onehot_errors(folder, vdd):
@@ -103,10 +226,16 @@ def pin_gain(folder, low, high):
 
 def judge(folder, vdd):
     power, transfer_rise, transfer_off = transfer(folder)
-    wanted = predicted_dbm(folder)
+    levels, rises = tone_readings(folder)
+    tone = choose_tone(levels, rises, power, transfer_rise)
+    if tone is None:
+        raise MeasurementError(f"the tone steps stop at {levels[-1]:g} dBm with code {REFERENCE_CODE} still below the detector's range")
+    wanted = predicted_dbm(folder, tone)
     table = one_table(folder / "sequence.dat")
-    late, early, off, before, after = (np.real(vector) for vector in need(
-        table, "reading", "early", "tone_off", "done_before", "done_after", where="sequence.dat"))
+    late, early, off, before, after, sequence_tone = (np.real(vector) for vector in need(
+        table, "reading", "early", "tone_off", "done_before", "done_after", "tone_dbm", where="sequence.dat"))
+    if abs(sequence_tone[0] - tone) > 1e-6:
+        raise MeasurementError(f"the sequence ran at {sequence_tone[0]:g} dBm where the tone steps chose {tone:g} dBm")
     read = to_dbm(late - off[0], power, transfer_rise)
     settled = np.abs(to_dbm(early - off[0], power, transfer_rise) - read) <= SETTLED_DB
     error = np.abs(read - wanted)
@@ -115,9 +244,21 @@ def judge(folder, vdd):
     gain = pin_gain(folder, off[0], late.max())
     done = before[0] < 0.2 * vdd and after[0] > 0.8 * vdd
     counted = int(ok.sum()) if wiring == 0 and gain > 0.5 and done else 0
+    top = int(np.argmax(wanted))
+    swept, delivered = sweep(folder)
+    compressed_out, compressed_in = compression_point(swept, delivered)
     return {
         "codes_ok": counted,
         "reading_error_max_db": np.nanmax(error) if np.any(np.isfinite(error)) else np.inf,
+        "tone_dbm": tone,
+        "tone_steps": len(levels),
+        "reference_read_dbm": to_dbm(rises[-1], power, transfer_rise)[0],
+        "top_code": QUICK_CODES[top],
+        "top_code_read_dbm": read[top],
+        "compression_out_dbm": compressed_out,
+        "compression_in_dbm": compressed_in,
+        "compression_margin_db": compressed_out - read[top],
+        "stage_gain_db": delivered[0] - swept[0],
         "onehot_errors": wiring,
         "pin_gain_min": gain,
         "tone_off_v": off[0],
