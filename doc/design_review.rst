@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was built, by reviewers who had only the specification and the plan.
 They worked concrete cases by hand and with small numeric models, and reported only faults that they could show.
-A second review of the plan added three cases (13 to 15). Four later departures from the plan, bit180's loads without parallel coils, bit90 as a switched tee, the gain cell's regulated cascode base and the four-unit iref master, had their own review by a reviewer who had no part in them, with single-threaded ngspice runs on the schematics at the four corners and at crossings of them (16 to 22). That review found the bit180 change sound at every corner and crossing it ran.
+A second review of the plan added three cases (13 to 15), and a review of the plan's growth to a multi-cell gain stage added G1 to G4. Four later departures from the plan, bit180's loads without parallel coils, bit90 as a switched tee, the gain cell's regulated cascode base and the four-unit iref master, had their own review by a reviewer who had no part in them, with single-threaded ngspice runs on the schematics at the four corners and at crossings of them (16 to 22). That review found the bit180 change sound at every corner and crossing it ran.
 The table gives each failing case, its severity, the fix or the reason for none, and the row or run that covers it.
 Rows are those of the specification's sign-off configuration; "bench" names a bench of that configuration.
 
@@ -89,33 +89,33 @@ Rows are those of the specification's sign-off configuration; "bench" names a be
    * - 15
      - Magic writes the extracted switch without rfmode=1, so the kit's default of rfmode=0 applies, and every binding row taken on the extracted core would run on switches without their gate and substrate networks.
      - major
-     - The line core is not drawn yet. When it is, the build sets rfmode=1 on every extracted RF switch and fails where one lacks it. The rule stands in the layout's description and on the pending list.
-     - pending (layout not drawn)
+     - Magic's netlist kept rfmode=1 on 8 of the 16 switches only. The build sets rfmode=1 on every finger of every extracted switch, checks their total width against the schematic's and fails otherwise, and every bench of the chain runs on that netlist.
+     - the build (make extracted) and every fine row; at tt the chain gave 96.6 deg of fine range with rfmode=1 on every switch, 83.9 deg and a step of -7.0 deg with Magic's netlist, and 72.8 deg with none
    * - 16
      - The gain cell's cascode-base regulator had 23 degrees of phase margin at ff_cold (42 at tt), found with a Tian probe at the base of its amplifier, and a 20 uA step into the cascode base rang at a damping ratio near 0.2.
      - major
-     - A 3 kohm rppd in series with the Miller capacitor and a 0.25 pF decoupling, which the same probe put at 52 degrees at ff_cold and 73 at tt.
-     - the review's probe run; the project has no bench for this loop yet (pending)
+     - The per-cell regulator is gone: the four cells' collectors, cascode bases and bias hang on one regulated rail, whose loop has its own bench and row.
+     - regulator_stability at every corner (regulator bench)
    * - 17
      - bit90's phase follows the cap_cmim corner through its 19.7 fF middle capacitor, from 83.9 to 92.5 degrees at tt. At the crossing ss_hot with cap bcs the chain's turn gap is 17.0 degrees against 12.
      - major
-     - Not fixed yet. Centring bit90 at 90 to 91 degrees and making its shunt capacitance mostly switch capacitance, as bit180's is, would fix it.
-     - pending (crossings)
+     - bit90 is centred near 95 degrees at tt (89 degrees at cap bcs), which holds the turn gap under 10 degrees at every corner and crossing on the schematic core. On the extracted core the line itself is short there, so the turn gap at ss_hot with cap bcs is 14.4 degrees.
+     - turn_corners; turn_crossings in the crossings configuration (pending)
    * - 18
      - The fine range misses 90 degrees at three crossings: 81.9 (ss_hot with cap bcs), 86.4 (ss_cold with cap bcs) and 87.5 degrees (ff at 85 C and low supplies).
      - major
-     - Not fixed yet. The line is sized at the four corners only.
-     - pending (crossings)
+     - Not fixed. The range scales with cap_cmim by about 21% between cap bcs and wcs, and 90 degrees at ss_hot with cap bcs needs about 15% more range at every corner, about 5 dB more loss at ss_hot, where the worst-state S21 already binds.
+     - fine_range_crossings in the crossings configuration (pending)
    * - 19
      - The gate rail's copy of iref has 0.455 V across it against the master's 0.98 V at ss_cold, so vref is 2.5% low and vgh is 0.959 V at full load. Its drain also follows vdd, which is about half of the vdd share of supply_phase (1.475 degrees at ss_cold against 1.5).
      - minor
-     - Not fixed yet. A cascode on the copy would hold its drain near the master's gate voltage.
-     - supply_phase; the gate_rail bench prints vgh
+     - The reference leg hangs on the sense line: a copy of iref pulls its current through rref from vgh and the loop holds its drain at vgh / 3, so it no longer follows vdd. vgh moves by 4.9 to 8.0 mV for a 60 mV vdd step against 10.6 to 13.1 mV before, and the decoupling was doubled to hold the phase margin.
+     - supply_phase, gate_rail_stability and gate_rail_startup at every corner
    * - 20
      - The test buffer's iref copy is switched at its source and runs in triode at ss_cold in test mode (0.175 V across it against 0.226 V), so the follower's current is 26% low and depends on the signal level.
      - minor
-     - Not fixed yet. Switching the copy at its gate would free its drain.
-     - test_mode at ss_cold
+     - The copy is switched at its gate, so its whole drain voltage is left for saturation (88 uA at a 1.0 V detector level at ss_cold with cap bcs, against 71 uA).
+     - test_mode; the test_buffer bench prints the copy's current
    * - 21
      - The iref pin now sits at 0.86 to 0.98 V, and the benches model the host with an ideal current copy, so the host's compliance is never checked.
      - minor
@@ -124,5 +124,25 @@ Rows are those of the specification's sign-off configuration; "bench" names a be
    * - 22
      - The power bench gives 14.2 mW at tt against the plan's budget of under 13 mW, because each cell's regulator and bias take about 0.5 mA.
      - minor
-     - The budget is 14.2 mW at tt, still under the 16 mW limit.
+     - The four-cell stage and its rail take 9.7 mA from vcc at tt, and the power bench gives 15.0 mW there, under the 16 mW limit.
      - power
+   * - G1
+     - Three cells give 12.6 to 14.8 dB at ss_hot once every return loss holds at every corner, so the worst state lands at -9.6 to -11.8 dB, and cells mirrored from iref run 10% low at ss_hot.
+     - serious
+     - Four cells on one rail, matched as one stage, whose bias rises toward ss_hot (2.35 mA a cell at ss_hot, 1.9 mA at ff_cold). The line was resized on the drawn core instead of gaining the 0.5 dB the schematic sweep promised, because the drains' wiring costs about 2.5 dB at equal range.
+     - s21_worst at every corner (pending: -13.4 dB at ss_hot); the gain_stage bench prints each cell's current
+   * - G2
+     - A 60 mV vcc step moves three unregulated cells by 2.2 to 5.2 degrees and up to 0.77 dB at ss_hot.
+     - serious
+     - One regulated rail in the vcc domain for every collector, cascode base and bias, about 1.34 V from 1.425 V, with its own loop row.
+     - supply_phase and supply_gain at every corner; regulator_stability
+   * - G3
+     - Lowering the cell current does not stabilise a cascode at ff_cold; a shunt that makes k above 1 there costs 2.3 dB a cell at ss_hot.
+     - major
+     - Each collector is loaded by an rppd shunt to the rail, and the last by an rsil whose coefficients load ff_cold most. The bench runs at the cells' own corner currents and prints each cell's k beside the stage's mu.
+     - gain_stage_stability at every corner
+   * - G4
+     - No single test tone fits both ends: the worst quick code at ss_hot needs at least -11 dBm, and the best at ff_cold at most -29 dBm.
+     - serious
+     - The test procedure sets the tone for each part: from -54 dBm in 3 dB steps until code 0 reads inside the detector's range, and the eight codes are read at that level. The testmode bench does the same at every corner and prints the last cell's output power at the largest-gain code beside its 1 dB compression point.
+     - test_mode at every corner
