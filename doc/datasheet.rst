@@ -82,7 +82,7 @@ The test checks each state's gain through the detector at the chain output. It c
 2. Pulse rst_n low and release it with tck low. The sequencer holds an unknown step count until rst_n has fallen once.
 3. Set the code pins to 63, the reference code, and raise test_en with test_full low (quick test) or high (all 64 codes). The detector and the test buffer turn on, and until the first rising edge of tck the code pins still set the switches.
 4. Wait for atest to settle into the tester's load and read it. This tone-off reading is the zero of every later reading.
-5. Set the tone. Turn it on at the first level of the table below and read atest after each level, raising the tone by one step while code 63 reads below -20 dBm at rfout. Keep the tone at the first level at which code 63 reads -20 dBm or more. The part fails if that reading is above -5 dBm, or if code 63 is still below -20 dBm at the last level.
+5. Set the tone. Turn it on at the first level of the table below and read atest after each level, raising the tone by one step while code 0 reads below -20 dBm at rfout. Keep the tone at the first level at which code 0 reads -20 dBm or more. The part fails if that reading is above -5 dBm, or if code 0 is still below -20 dBm at the last level.
 6. Give one rising edge of tck for each code. The first edge applies the first code of the sequence: in the quick test fine codes 0 and 15 under coarse states 0, 1, 2 and 3 (codes 0, 15, 16, 31, 32, 47, 48, 63), and in the full test codes 0 to 63 in order. Read atest before the next edge, after it has settled into the tester's load.
 7. test_done rises with the last code. Lower test_en to leave test mode.
 
@@ -92,17 +92,17 @@ The test checks each state's gain through the detector at the chain output. It c
    * - Item
      - Value
    * - reference code
-     - 63 (fine code 15 under both coarse bits, the quick code with the least gain)
+     - 0 (the reference state, the quick code with the most gain)
    * - first level
-     - -42 dBm available from 50 ohm
+     - -54 dBm available from 50 ohm
    * - step
      - 3 dB
    * - levels
-     - 16, up to +3 dBm
+     - 18, up to -3 dBm
    * - stop at
-     - code 63 at -20 dBm or more at rfout
+     - code 0 at -20 dBm or more at rfout
 
-The host must provide the tone at 140 GHz from a 50 ohm source, settable over these levels and held at the chosen level while the codes are stepped, and the tester must hold the part's detector transfer (atest's rise over the tone-off reading against the power at rfout), by which every reading, those of step 5 included, is turned into power at rfout. The quick codes span about 11 dB of gain at the slow hot corner, so the 3 dB step keeps every code between -20 and -6 dBm at rfout.
+The host must provide the tone at 140 GHz from a 50 ohm source, settable over these levels and held at the chosen level while the codes are stepped, and the tester must hold the part's detector transfer (atest's rise over the tone-off reading against the power at rfout), by which every reading, those of step 5 included, is turned into power at rfout. Code 0 then reads between -20 and -17 dBm at rfout. The quick codes span up to about 13 dB of gain, so the weakest reads no lower than about -33 dBm, inside the transfer that the tester holds (-36 to 0 dBm), and no code drives the last gain cell toward compression. The chain's gain moves by more than 45 dB from ss_hot to ff_cold, which the 18 levels cover.
 
 Each reading is judged by its difference from the tone-off reading. The tester's pin load (20 pF, 1 Mohm) is driven by an emitter follower, so atest needs microseconds to settle to a new level. The detector's own output settles within a tester cycle. The testmode bench runs the sequence at a 200 MHz tck, reads the detector over the second half of each 5 ns cycle, requires the two quarters of that window to agree within 0.25 dB, and waits 40 ns after test_en before the tone-off reading, because the detector's bias and the self-heating of its transistors (a thermal time constant of about 5 ns) take that long to settle. At each level of step 5 it reads the detector 0.7 to 1 ns after the tone comes on. It also prints the power at rfout of the quick code with the most gain beside the gain stage's output power at 1 dB compression, taken from a tone swept from -45 to 0 dBm into the stage alone with rfout loaded as in the chain.
 
