@@ -268,4 +268,6 @@ The figures below come from the schematic, from the sign-off run of commit 0b22b
 Area
 ----
 
-The line core is not drawn yet, and the area is not given until it is.
+The line core (16 units between dummies in four banks at a 60 um pitch, their gate and bias resistors and the four drivers) is drawn, and it takes 11,504 um2 (signoff's line_core.area_um2 from `signoff run signoff/line_core.toml` on the extracted layout of commit cfd7055). The coils, the coarse bits, the gain stage, the detector, the test buffer, the gate rail and the sequencer are not drawn, and no estimate of their area is given yet.
+
+.. image:: plots/line_core_layout.png
