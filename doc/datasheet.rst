@@ -104,7 +104,7 @@ The test checks each state's gain through the detector at the chain output. It c
 
 The host must provide the tone at 140 GHz from a 50 ohm source, settable over these levels and held at the chosen level while the codes are stepped, and the tester must hold the part's detector transfer (atest's rise over the tone-off reading against the power at rfout), by which every reading, those of step 5 included, is turned into power at rfout. Code 0 then reads between -20 and -17 dBm at rfout. The quick codes span up to about 13 dB of gain, so the weakest reads no lower than about -33 dBm, inside the transfer that the tester holds (-36 to 0 dBm), and no code drives the last gain cell toward compression. The chain's gain moves by more than 45 dB from ss_hot to ff_cold, which the 18 levels cover.
 
-Each reading is judged by its difference from the tone-off reading. The tester's pin load (20 pF, 1 Mohm) is driven by an emitter follower, so atest needs microseconds to settle to a new level. The detector's own output settles within a tester cycle. The testmode bench runs the sequence at a 200 MHz tck, reads the detector over the second half of each 5 ns cycle, requires the two quarters of that window to agree within 0.25 dB, and waits 40 ns after test_en before the tone-off reading, because the detector's bias and the self-heating of its transistors (a thermal time constant of about 5 ns) take that long to settle. At each level of step 5 it reads the detector 0.7 to 1 ns after the tone comes on. It also prints the power at rfout of the quick code with the most gain beside the gain stage's output power at 1 dB compression, taken from a tone swept from -45 to 0 dBm into the stage alone with rfout loaded as in the chain.
+Each reading is judged by its difference from the tone-off reading. The tester's pin load (20 pF, 1 Mohm) is driven by an emitter follower, so atest needs microseconds to settle to a new level. The detector's own output settles within a tester cycle. The testmode bench runs the sequence at a 200 MHz tck, reads the detector over the second half of each 5 ns cycle, requires the two quarters of that window to agree within 0.25 dB, and waits 40 ns after test_en before the tone-off reading, because the detector's bias and the self-heating of its transistors (a thermal time constant of about 5 ns) take that long to settle. At each level of step 5 it reads the detector 0.9 to 1.3 ns after the tone comes on. It also prints the power at rfout of the quick code with the most gain beside the gain stage's output power at 1 dB compression, taken from a tone swept from -75 to +1 dBm in 4 dB steps into the stage alone with rfout loaded as in the chain.
 
 Figures
 -------

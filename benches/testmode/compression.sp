@@ -1,4 +1,4 @@
-testmode compression: the gain stage from a 50 ohm source into rfout loaded as in the chain, tone stepped from -45 dBm
+testmode compression: the gain stage from a 50 ohm source into rfout loaded as in the chain, tone stepped from -75 dBm in 4 dB steps, so the lowest level is linear even at ff_cold
 .include header.spice
 .include cells.spice
 .include spice/coil.spice
@@ -20,16 +20,19 @@ venable enable 0 dc {vdd}
 renable enable det_en 1k
 
 * available power in dBm (1 V = 1 dBm), 1 ns a level in 3 dB steps from -45 to 0 dBm
-.param start=-45 step=3 dwell=1n
+.param start=-75 step=4 dwell=1n
 vpower power 0 pwl(0 {start}
-+ {1 * dwell} {start} {1 * dwell + 10p} {start + 1 * step} {2 * dwell} {start + 1 * step} {2 * dwell + 10p} {start + 2 * step}
++ {1 * dwell} {start + 0 * step} {1 * dwell + 10p} {start + 1 * step} {2 * dwell} {start + 1 * step} {2 * dwell + 10p} {start + 2 * step}
 + {3 * dwell} {start + 2 * step} {3 * dwell + 10p} {start + 3 * step} {4 * dwell} {start + 3 * step} {4 * dwell + 10p} {start + 4 * step}
 + {5 * dwell} {start + 4 * step} {5 * dwell + 10p} {start + 5 * step} {6 * dwell} {start + 5 * step} {6 * dwell + 10p} {start + 6 * step}
 + {7 * dwell} {start + 6 * step} {7 * dwell + 10p} {start + 7 * step} {8 * dwell} {start + 7 * step} {8 * dwell + 10p} {start + 8 * step}
 + {9 * dwell} {start + 8 * step} {9 * dwell + 10p} {start + 9 * step} {10 * dwell} {start + 9 * step} {10 * dwell + 10p} {start + 10 * step}
 + {11 * dwell} {start + 10 * step} {11 * dwell + 10p} {start + 11 * step} {12 * dwell} {start + 11 * step} {12 * dwell + 10p} {start + 12 * step}
 + {13 * dwell} {start + 12 * step} {13 * dwell + 10p} {start + 13 * step} {14 * dwell} {start + 13 * step} {14 * dwell + 10p} {start + 14 * step}
-+ {15 * dwell} {start + 14 * step} {15 * dwell + 10p} {start + 15 * step} {16 * dwell} {start + 15 * step})
++ {15 * dwell} {start + 14 * step} {15 * dwell + 10p} {start + 15 * step} {16 * dwell} {start + 15 * step} {16 * dwell + 10p} {start + 16 * step}
++ {17 * dwell} {start + 16 * step} {17 * dwell + 10p} {start + 17 * step} {18 * dwell} {start + 17 * step} {18 * dwell + 10p} {start + 18 * step}
++ {19 * dwell} {start + 18 * step} {19 * dwell + 10p} {start + 19 * step}
++ {20 * dwell} {start + 19 * step})
 btone tone 0 v = 2 * sqrt(0.1 * pow(10, v(power) / 10)) * sin(2 * pi * 140e9 * time)
 rsource tone in 50
 
@@ -41,7 +44,7 @@ set num_threads=1
 save v(rfout) v(power)
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 16n 0 0.25p
+tran 0.1n 20n 0 0.25p
 wrdata compression.dat v(power) v(rfout)
 .endc
 .end

@@ -30,6 +30,10 @@ vcode3 code3 0 pwl(0 0 25n 0 25.05n {vdd} 30n {vdd} 30.05n 0)
 vcode4 code4 0 pwl(0 0 30n 0 30.05n {vdd} 35n {vdd} 35.05n 0)
 vcode5 code5 0 pwl(0 0 35n 0 35.05n {vdd} 40n {vdd} 40.05n 0)
 
+* at ss_hot the first gain cell's lower npn13G2 stalls the first time step at reltol=1e-4 (gear or trapezoidal),
+* so this deck, which reads only the switch controls, runs at reltol=1e-3
+.option method=gear reltol=1e-3
+
 .control
 set num_threads=1
 set wr_singlescale
