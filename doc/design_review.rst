@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was built, by reviewers who had only the specification and the plan.
 They worked concrete cases by hand and with small numeric models, and reported only faults that they could show.
-A second review of the plan added three cases (13 to 15), and a review of the plan's growth to a multi-cell gain stage added G1 to G4. Four later departures from the plan, bit180's loads without parallel coils, bit90 as a switched tee, the gain cell's regulated cascode base and the four-unit iref master, had their own review by a reviewer who had no part in them, with single-threaded ngspice runs on the schematics at the four corners and at crossings of them (16 to 22). That review found the bit180 change sound at every corner and crossing it ran.
+A second review of the plan added three cases (13 to 15), and a review of the plan's growth to a multi-cell gain stage added G1 to G4. The four-cell stage, the gate rail's new reference leg, the line resized on the drawn core and the recentred bit90 then had their own review by a reviewer with no part in them, with ngspice runs at the corners, at crossings and with 30 mismatch samples (23 to 27). It found the gate rail change sound at no load, at 1 uA and at full load at every corner it ran, the stage stable at ff_cold with passives wcs (mu 1.076), and the supply rows met at ss_hot and ss_cold (0.70 and 0.52 deg). Four later departures from the plan, bit180's loads without parallel coils, bit90 as a switched tee, the gain cell's regulated cascode base and the four-unit iref master, had their own review by a reviewer who had no part in them, with single-threaded ngspice runs on the schematics at the four corners and at crossings of them (16 to 22). That review found the bit180 change sound at every corner and crossing it ran.
 The table gives each failing case, its severity, the fix or the reason for none, and the row or run that covers it.
 Rows are those of the specification's sign-off configuration; "bench" names a bench of that configuration.
 
@@ -146,3 +146,28 @@ Rows are those of the specification's sign-off configuration; "bench" names a be
      - serious
      - The test procedure sets the tone for each part: from -54 dBm in 3 dB steps until code 0 reads inside the detector's range, and the eight codes are read at that level. The testmode bench does the same at every corner and prints the last cell's output power at the largest-gain code beside its 1 dB compression point.
      - test_mode at every corner
+   * - 23
+     - The four-cell stage misses its own goal: the worst state reads -13.0 dB at ss_hot against the -9 dB budget, and the stage's gain spreads from 13.2 to 16.0 dB over 30 mismatch samples there (sigma 0.81 dB).
+     - serious
+     - None yet. More gain at ss_hot needs more cells or more current there, and every dB added there adds about as much at ff_cold, where the stage already gives 52.6 dB with mu at 1.07.
+     - s21_worst (pending); the review's chain run at ss_hot and its loop-step bench with 30 samples
+   * - 24
+     - With code 0 placed at -20 to -17 dBm at rfout, the fine-code-15 quick codes read -30 to -31 dBm at ss_hot, where the detector rises only 1.1 to 1.4 mV above tone-off (about 0.3 mV/dB), so a 0.3 mV offset at the tester is a 1 dB misreading. The bench passes only because its devices are silent.
+     - major
+     - Not fixed. Placing code 0 near the top of the range runs the best code into the last cell's compression (-5.6 dBm at ff_cold), because the quick codes span about 13 dB against the detector's 15 dB. Reading the fine-code-15 codes at a second tone about 11 dB higher would fix it.
+     - test_mode (the review's detector deck at ss_hot: 1.03072 V off, 1.03183 V at -31 dBm, 1.04146 V at -20 dBm); pending
+   * - 25
+     - The gain stage's rail has its reference leg on the rail and no start-up row. With vcc and vdd ramped from 0 in 200 ns at ss_cold it starts after 2.4 us, 28 of 30 mismatch samples are still at 0 V at 2 us, and a 20 mV offset forced into its amplifier holds it at 0 V for 10 us.
+     - major
+     - Not fixed. A start-up aid that pulls the pass device's gate low while the rail is below about 0.5 V, and a start-up row like the gate rail's.
+     - the review's start-up decks at ss_cold; pending
+   * - 26
+     - Under mismatch the rail's set point reaches 50 mV of headroom at ss_hot (36 mV at ss_cold), where one sample's loop gain falls to 3.9 dB and a 60 mV vcc step moves the stage by 0.199 dB. No limit was broken in 30 samples.
+     - minor
+     - Not fixed. Lowering the rail's target by about 25 mV, or a tighter reference copy, would keep it out of dropout.
+     - supply_gain; the review's regulator runs with 30 samples
+   * - 27
+     - Stale records: a pending row named the removed cascode-base regulator, the crossing figures came from the two-cell stage, and the README described two cells.
+     - minor
+     - The pending list, the crossings record and the README were brought up to date.
+     - this manual
