@@ -60,11 +60,11 @@ The cases that failed, and what became of them, are listed first. Cases kept as 
      - Outcome
    * - fine range short of 90 deg
      - ss_hot_pbcs, ss_cold_pbcs, ff_hot_low
-     - 77.7, 86.1 and 84.6 deg
+     - 76.7, 86.5 and 85.3 deg
      - not mended; row fine_range_crossings, pending. The range scales with cap_cmim by about 21% between cap bcs and wcs, and 90 deg at ss_hot_pbcs would need about 15% more range at every corner, about 5 dB more loss in the worst state at ss_hot.
    * - turn gap over 12 deg
      - ss_hot_pbcs
-     - 16.5 deg on the schematic core, 14.4 deg on the extracted core
+     - 16.5 deg on the schematic core, 15.2 deg on the extracted core
      - bit90 centred near 95 deg so that it reads 89 deg at cap bcs (bit90 at the cap corners, in the design failures); the rest of the gap is 90 deg less the fine range of the same crossing, so the row turn_crossings stays pending with the fine range
    * - test buffer copy in triode
      - ss_cold and below
@@ -125,6 +125,38 @@ Run on commit 68c0e87, with the two-cell gain stage of the first cut, so its S-p
      - 9.89
      - -0.38
      - -11.1, -9.8
+
+The crossings configuration (`signoff run signoff/crossings.toml`) ran again on commit a5faec5, with the four-cell gain stage, in the clean-clone run of `.ci/run`:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Fine range (deg)
+     - Steps (deg)
+     - Turn gap (deg)
+     - S21 worst, best (dB)
+     - S11, S22 (dB)
+   * - ss_hot_pbcs
+     - 76.7
+     - 2.67 to 6.62
+     - 15.2
+     - -8.28, +0.17
+     - -10.0, -9.9
+   * - ss_cold_pbcs
+     - 86.5
+     - 3.17 to 6.98
+     - 6.98
+     - +4.59, +12.8
+     - -9.8, -11.0
+   * - ff_hot_low
+     - 85.3
+     - 2.95 to 7.07
+     - 7.07
+     - +24.3, +33.0
+     - -9.9, -14.9
+
+The gain stage at ff with passives wcs (ff_hot_pwcs and ff_cold_pwcs), where its damping is least, was run by the review of the plan's changes: mu 1.079 and 1.076, and a stage gain of 56.4 dB at ff_cold_pwcs. The gain_stage and regulator benches were not run at the other crossings.
 
 Detector bench
 --------------
