@@ -15,38 +15,32 @@ Every block is at transistor level on the kit's devices. Coils and line sections
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level leaf netlists, Q = 15 coil models, estimated wire loads), made by `.ci/run` on a clean clone of commit 0b22b90 on 2026-12-20, which ran `signoff run signoff/phase_shifter.toml` whole. No layout is drawn and no model is built yet, so no figure comes from an extracted layout or from the model. The tt column gives the typical corner (for the mismatch rows, the range over the 30 samples there), and Worst gives the worst value over the four corners and their samples. Rows that are not met, and parts not built, stand in signoff/pending with their reasons.
+The figures below were taken on the schematic leaves with the extracted line core (rfmode=1 on every switch). No model is built yet, so none comes from the model. The chain rows come from the chain bench of the clean-clone `.ci/run` of commit a5faec5 (2026-12-21) at the four corners. That run had not finished its other benches when these lines were written, so the other rows name the single-bench runs (`signoff sim signoff/phase_shifter.toml BENCH --corner C`) that gave them, and rows with no run of the present design are marked so. Rows that are not met, and parts not built, stand in signoff/pending with their reasons.
 
-| Row | Limit | tt | Worst | Where | Status |
+| Row | Limit | tt | Worst | Where | Source |
 |---|---|---|---|---|---|
-| fine_range | at least 90 deg | 99.9 | 92.8 | ff_cold | met on the schematic |
-| fine_step_max | at most 12 deg | 8.27 | 8.81 | ss_cold | met on the schematic |
-| fine_step_min | at least 0 deg | 2.39 | 1.68 | ss_cold | met on the schematic |
-| fine_step_max_mismatch | at most 12 deg | 7.94 to 8.7 | 9.41 | ss_cold sample 1 | met on the schematic |
-| fine_step_min_mismatch | at least 0 deg | 2.31 to 2.55 | 1.55 | ss_cold sample 18 | met on the schematic |
-| s21_worst | at least -10 dB | -4.68 | -18.4 | ss_hot | missed on the schematic |
-| s11_worst | at most -8 dB | -11.3 | -9.2 | ff_cold | met on the schematic |
-| s22_worst | at most -8 dB | -12.4 | -9.57 | ff_cold | met on the schematic |
-| supply_phase | at most 1.5 deg | 1.12 | 1.47 | ss_cold | met on the schematic |
-| supply_gain | at most 0.3 dB | 0.092 | 0.183 | ss_cold | met on the schematic |
-| detector_slope | at least 2 mV/dB | 5.41 | 2.68 | ss_hot | met on the schematic |
-| power | at most 16 mW | 14.2 | 14.2 | tt | met on the schematic |
-| gain_stage_stability | at least 1 | 1.11 | 1.1 | ff_cold | met on the schematic |
-| gate_rail_stability | at least 45 deg | 55.5 | 52.7 | ff_cold | met on the schematic |
-| turn_typical | at most 12 deg | 7.92 | 7.92 | tt | met on the schematic |
-| turn_corners | at most 12 deg | 7.92 | 8.81 | ss_cold | met on the schematic |
-| test_mode | at least 8 | 8 (see below) | stopped | ff_cold | 8 of 8 at tt, ss_hot and ss_cold when judged again; not measured at ff_cold |
-| model_agreement | at most 3 deg |  |  |  | not measured: no model yet |
-| logic_bench | at most 0 | 0 | 0 | tt | met |
-| flow_setup | at least 0 ns | 4.62 | 4.62 | tt | met |
-| flow_hold | at least 0 ns | 0.125 | 0.125 | tt | met |
-| flow_violations | at most 0 | 0 | 0 | tt | met |
-| gain_spread | at most 5 dB | 8.68 | 10.8 | ss_hot | missed on the schematic (stretch) |
-| fine_range_band | at least 90 deg | 91.3 | 85.5 | ff_cold | missed on the schematic (stretch) |
+| fine_range | at least 90 deg | 97.2 | 91.2 | ss_hot | chain, a5faec5, extracted core: met |
+| fine_step_max | at most 12 deg | 8.05 | 8.71 | ss_cold | chain, a5faec5, extracted core: met |
+| fine_step_min | at least 0 deg | 2.54 | 2.54 | ss_hot | chain, a5faec5, extracted core: met |
+| fine_step_max_mismatch, fine_step_min_mismatch | 12 deg, 0 deg | | | | no complete mismatch run of the present line yet |
+| s21_worst | at least -10 dB | +12.9 | -13.0 | ss_hot | chain, a5faec5: missed, pending |
+| s11_worst | at most -8 dB | -12.2 | -9.68 | ff_cold | chain, a5faec5: met |
+| s22_worst | at most -8 dB | -10.3 | -8.65 | ss_hot | chain, a5faec5: met |
+| turn_typical, turn_corners | at most 12 deg | 8.05 | 8.71 | ss_cold | chain, a5faec5: met |
+| supply_phase | at most 1.5 deg | | 0.70 | ss_hot | supply at ss_hot and ss_cold (0.52), commit cfd7055; tt and ff_cold not run |
+| supply_gain | at most 0.3 dB | | 0.061 | ss_hot | supply at ss_hot and ss_cold (0.046), commit cfd7055 |
+| detector_slope | at least 2 mV/dB | 5.41 | 2.68 | ss_hot | whole run of 0b22b90; the detector bench holds no block changed since |
+| power | at most 16 mW | 14.97 | | tt | power, commit cfd7055: met |
+| gain_stage_stability | at least 1 | | 1.07 | ff_cold | gain_stage at ss_hot (1.08) and ff_cold, commit cfd7055 |
+| gate_rail_stability | at least 45 deg | 53.5 | 47.3 | ff_cold | gate_rail, commit 5d6fe77: met |
+| turn and fine rows at the crossings | | | | | doc/crossings.rst |
+| test_mode | at least 8 | | | | no run of the present bench at every corner yet, pending |
+| model_agreement | at most 3 deg | | | | not measured: no model yet |
+| logic_bench, flow_setup, flow_hold, flow_violations | | 0, 4.62 ns, 0.125 ns, 0 | | tt | whole run of 0b22b90; the sequencer has not changed |
+| gain_spread (stretch) | at most 5 dB | 10.4 | 12.9 | ss_cold | chain, a5faec5: missed |
+| fine_range_band (stretch) | at least 90 deg | 89.4 | 83.9 | ss_hot | chain, a5faec5: missed |
 
-In that run the testmode bench read every code 1.2 to 1.5 dB high, because its transfer deck took the tone's available power, not the power delivered at rfout, and its gain deck ran with test mode off. With both decks corrected (the current benches), the same run's sequence transients were judged again with `python3 -m phase_shifter.testmode --judge-only`: 8 of 8 codes within 0.35 dB at tt, 0.47 dB at ss_hot and 0.30 dB at ss_cold. At ff_cold the sequence transient stops at a falling edge of tck with ngspice's 'timestep too small' in the first gain cell's lower transistor, so the row has no figure there and stands in signoff/pending. No whole run of the current commit has been made yet.
-
-The power bench also ran by hand at the other corners (`signoff sim ... power --corner C`), giving 11.4 mW at ss_hot, 10.4 mW at ss_cold and 16.5 mW at ff_cold, where the specification sets no limit.
+The project's own rows beside the locked ones are gate_rail_startup (vgh 1.008 V at tt 3 us after a 200 ns vdd ramp, commit 5d6fe77) and regulator_stability (72.6 deg at tt and 65.4 deg at ff_cold, commit cfd7055). The drawn core passes DRC and LVS and meets its bank ratio row (`signoff run signoff/line_core.toml`, SIGNOFF PASS in the run of a5faec5), and takes 11,504 um2.
 
 ## Set-up
 
