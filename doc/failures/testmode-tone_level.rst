@@ -8,5 +8,5 @@ The damping also took its own share, because at 0.25 ps steps xmu=0.4 reads a -4
 No single tone fits every corner, since the chain's gain at code 0 moves from -7.0 dB at ss_hot to +13.3 dB at ff_cold and the quick codes span up to 10.8 dB at one corner.
 
 The bench now sets the tone as the test procedure does.
-It starts at -42 dBm and raises the tone in 3 dB steps, running one short transient of the chain at code 63 a step, until code 63, the quick code with the least gain, reads -20 dBm or more at rfout through the detector transfer, and runs the eight-code sequence at that level.
+It starts at -54 dBm and raises the tone in 3 dB steps, running one short transient of the chain at code 0 a step, until code 0, the quick code with the most gain, reads -20 dBm or more at rfout through the detector transfer, and runs the eight-code sequence at that level. With the four-cell stage the chain's gain at code 0 runs from about 0 dB at ss_hot to +42 dB at ff_cold, which the 18 levels cover, and the weakest quick code then reads near -33 dBm, inside the transfer's -36 dBm floor.
 The stepping runs from the chain's operating point with the detector biased, so a step takes one 1.8 ns transient.
