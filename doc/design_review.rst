@@ -130,7 +130,7 @@ Rows are those of the specification's sign-off configuration; "bench" names a be
      - Three cells give 12.6 to 14.8 dB at ss_hot once every return loss holds at every corner, so the worst state lands at -9.6 to -11.8 dB, and cells mirrored from iref run 10% low at ss_hot.
      - serious
      - Four cells on one rail, matched as one stage, whose bias rises toward ss_hot (2.35 mA a cell at ss_hot, 1.9 mA at ff_cold). The line was resized on the drawn core instead of gaining the 0.5 dB the schematic sweep promised, because the drains' wiring costs about 2.5 dB at equal range.
-     - s21_worst at every corner (pending: -13.4 dB at ss_hot); the gain_stage bench prints each cell's current
+     - s21_worst at every corner (pending: -13.0 dB at ss_hot); the gain_stage bench prints each cell's current
    * - G2
      - A 60 mV vcc step moves three unregulated cells by 2.2 to 5.2 degrees and up to 0.77 dB at ss_hot.
      - serious
