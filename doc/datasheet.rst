@@ -1,9 +1,9 @@
 140 GHz programmable phase shifter
 ==================================
 
-The phase shifter sets the phase of one receive element at 140 GHz in 64 states. A fine section, an artificial line of four sections loaded by switched cap_cmim banks, covers just over 90 degrees in 16 steps, and two coarse bits add 90 and 180 degrees. Two npn13G2 cascode cells make up the loss of the passive sections. A test mode lets a tester that reads only DC check every state with a 140 GHz tone that the host injects.
+The phase shifter sets the phase of one receive element at 140 GHz in 64 states. A fine section, an artificial line of four sections loaded by switched cap_cmim banks, covers just over 90 degrees in 16 steps, and two coarse bits add 90 and 180 degrees. Four npn13G2 cascode cells on one regulated rail make up the loss of the passive sections. A test mode lets a tester that reads only DC check every state with a 140 GHz tone that the host injects.
 
-Every figure in this manual names its source: the schematic (transistor-level netlists of the leaf cells, lumped coils with Q = 15 and estimated wire loads), the extracted layout, or the model. No layout is drawn yet, so every figure below comes from the schematic.
+Every figure in this manual names its source: the schematic (transistor-level netlists of the leaf cells, lumped coils with Q = 15 and estimated wire loads), the extracted layout, or the model. The line core is drawn, and the figures of the chain come from the schematic leaves with the extracted line core unless a figure says otherwise. No model is built yet.
 
 Pins
 ----
@@ -109,7 +109,7 @@ Each reading is judged by its difference from the tone-off reading. The tester's
 Figures
 -------
 
-The figures below come from the schematic, from the sign-off run of commit 0b22b90 at the four corners (tt, ss_hot, ss_cold, ff_cold), with 30 mismatch samples a corner for the mismatch rows. Limits are those of the specification.
+The figures below were taken on the schematic leaves with the extracted line core. The chain rows come from the chain bench of the clean-clone run of commit a5faec5 at the four corners, and the other rows name the single-bench runs that gave them; rows with no run of the present design are marked so. Limits are those of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -119,151 +119,127 @@ The figures below come from the schematic, from the sign-off run of commit 0b22b
      - tt
      - Worst
      - Where
-     - Status
+     - Source
    * - fine_range
      - at least 90 deg
-     - 99.9
-     - 92.8
-     - ff_cold
-     - met on the schematic
+     - 97.2
+     - 91.2
+     - ss_hot
+     - chain, a5faec5, extracted core: met
    * - fine_step_max
      - at most 12 deg
-     - 8.27
-     - 8.81
+     - 8.05
+     - 8.71
      - ss_cold
-     - met on the schematic
+     - chain, a5faec5, extracted core: met
    * - fine_step_min
      - at least 0 deg
-     - 2.39
-     - 1.68
-     - ss_cold
-     - met on the schematic
-   * - fine_step_max_mismatch
-     - at most 12 deg
-     - 7.94 to 8.7
-     - 9.41
-     - ss_cold sample 1
-     - met on the schematic
-   * - fine_step_min_mismatch
-     - at least 0 deg
-     - 2.31 to 2.55
-     - 1.55
-     - ss_cold sample 18
-     - met on the schematic
+     - 2.54
+     - 2.54
+     - ss_hot
+     - chain, a5faec5, extracted core: met
+   * - fine_step_max_mismatch, fine_step_min_mismatch
+     - 12 deg, 0 deg
+     -  
+     -  
+     -  
+     - no complete mismatch run of the present line yet
    * - s21_worst
      - at least -10 dB
-     - -4.68
-     - -18.4
+     - +12.9
+     - -13.0
      - ss_hot
-     - missed on the schematic
+     - chain, a5faec5: missed, pending
    * - s11_worst
      - at most -8 dB
-     - -11.3
-     - -9.2
+     - -12.2
+     - -9.68
      - ff_cold
-     - met on the schematic
+     - chain, a5faec5: met
    * - s22_worst
      - at most -8 dB
-     - -12.4
-     - -9.57
-     - ff_cold
-     - met on the schematic
+     - -10.3
+     - -8.65
+     - ss_hot
+     - chain, a5faec5: met
+   * - turn_typical, turn_corners
+     - at most 12 deg
+     - 8.05
+     - 8.71
+     - ss_cold
+     - chain, a5faec5: met
    * - supply_phase
      - at most 1.5 deg
-     - 1.12
-     - 1.47
-     - ss_cold
-     - met on the schematic
+     -  
+     - 0.70
+     - ss_hot
+     - supply at ss_hot and ss_cold (0.52), commit cfd7055; tt and ff_cold not run
    * - supply_gain
      - at most 0.3 dB
-     - 0.092
-     - 0.183
-     - ss_cold
-     - met on the schematic
+     -  
+     - 0.061
+     - ss_hot
+     - supply at ss_hot and ss_cold (0.046), commit cfd7055
    * - detector_slope
      - at least 2 mV/dB
      - 5.41
      - 2.68
      - ss_hot
-     - met on the schematic
+     - whole run of 0b22b90; the detector bench holds no block changed since
    * - power
      - at most 16 mW
-     - 14.2
-     - 14.2
+     - 14.97
+     -  
      - tt
-     - met on the schematic
+     - power, commit cfd7055: met
    * - gain_stage_stability
      - at least 1
-     - 1.11
-     - 1.1
+     - 1.076
+     - 1.072
      - ff_cold
-     - met on the schematic
+     - gain_stage at the four corners (1.081 at ss_hot, 1.083 at ss_cold), commits cfd7055 and a5faec5: met
    * - gate_rail_stability
      - at least 45 deg
-     - 55.5
-     - 52.7
+     - 53.5
+     - 47.3
      - ff_cold
-     - met on the schematic
-   * - turn_typical
-     - at most 12 deg
-     - 7.92
-     - 7.92
-     - tt
-     - met on the schematic
-   * - turn_corners
-     - at most 12 deg
-     - 7.92
-     - 8.81
-     - ss_cold
-     - met on the schematic
+     - gate_rail, commit 5d6fe77: met
+   * - turn and fine rows at the crossings
+     -  
+     -  
+     -  
+     -  
+     - doc/crossings.rst
    * - test_mode
      - at least 8
-     - 8
-     - stopped
-     - ff_cold
-     - 8 of 8 at tt, ss_hot and ss_cold when judged again with the corrected decks; the ff_cold transient stops
+     -  
+     -  
+     -  
+     - no run of the present bench at every corner yet, pending
    * - model_agreement
      - at most 3 deg
-     - 
-     - 
-     - 
-     - not measured
-   * - logic_bench
-     - at most 0
-     - 0
-     - 0
+     -  
+     -  
+     -  
+     - not measured: no model yet
+   * - logic_bench, flow_setup, flow_hold, flow_violations
+     -  
+     - 0, 4.62 ns, 0.125 ns, 0
+     -  
      - tt
-     - met
-   * - flow_setup
-     - at least 0 ns
-     - 4.62
-     - 4.62
-     - tt
-     - met
-   * - flow_hold
-     - at least 0 ns
-     - 0.125
-     - 0.125
-     - tt
-     - met
-   * - flow_violations
-     - at most 0
-     - 0
-     - 0
-     - tt
-     - met
-   * - gain_spread
+     - whole run of 0b22b90; the sequencer has not changed
+   * - gain_spread (stretch)
      - at most 5 dB
-     - 8.68
-     - 10.8
-     - ss_hot
-     - missed on the schematic (stretch)
-   * - fine_range_band
+     - 10.4
+     - 12.9
+     - ss_cold
+     - chain, a5faec5: missed
+   * - fine_range_band (stretch)
      - at least 90 deg
-     - 91.3
-     - 85.5
-     - ff_cold
-     - missed on the schematic (stretch)
+     - 89.4
+     - 83.9
+     - ss_hot
+     - chain, a5faec5: missed
 
 Area
 ----
