@@ -61,13 +61,13 @@ The host must make iref as its bandgap voltage (1.2 V) across an rppd resistor o
 Normal operation
 ----------------
 
-With test_en low the code pins drive the switches directly. Code 0 is the reference state. The phase lag grows with code[3:0] by about 6.7 degrees a step, code[4] adds 90 degrees and code[5] adds 180 degrees. The state table below gives the phase lag behind code 0 and the gain of every state at 140 GHz at the typical corner. The detector and the test buffer draw no current, and atest is high impedance.
+With test_en low the code pins drive the switches directly. Code 0 is the reference state. The phase lag grows with code[3:0], code[4] adds about 90 degrees and code[5] about 180 degrees. The state table below gives the phase lag behind code 0 and the gain of every state at 140 GHz at the typical corner. The detector and the test buffer draw no current, and atest is high impedance.
 
 Switch gates are driven from an internal 1.0 V rail (vgh), regulated from vdd, so that the phase does not follow vdd.
 
 .. include:: state_table.rst
 
-The mismatch spread is the standard deviation of each state's phase lag behind code 0 over the fine bench's 30 mismatch samples at tt. The table and the plots below are made by python/phase_shifter/datasheet.py (`make datasheet`) from the chain and fine benches of a whole signoff run.
+The mismatch spread is the standard deviation of each state's phase lag behind code 0 over the fine bench's 30 mismatch samples at tt. The table and the plots below are made by python/phase_shifter/datasheet.py (`make datasheet RUN=...`) from the chain bench at tt and the 30 fine samples at tt of the clean-clone run of commit a5faec5, on the schematic leaves with the extracted line core. The phase lag grows by about 6.5 degrees a fine step, code[4] adds about 95 degrees and code[5] about 180 degrees.
 
 .. image:: plots/states.png
 
