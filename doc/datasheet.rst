@@ -138,12 +138,18 @@ The figures below were taken on the schematic leaves with the extracted line cor
      - 2.54
      - ss_hot
      - chain, a5faec5, extracted core: met
-   * - fine_step_max_mismatch, fine_step_min_mismatch
-     - 12 deg, 0 deg
-     -  
-     -  
-     -  
-     - no complete mismatch run of the present line yet
+   * - fine_step_max_mismatch
+     - at most 12 deg
+     - 7.82 to 8.58
+     - 8.58
+     - tt
+     - fine, 30 samples at tt of the clean-clone run of a5faec5, extracted core: met at tt; the other corners had not finished
+   * - fine_step_min_mismatch
+     - at least 0 deg
+     - 1.86 to 2.84
+     - 1.86
+     - tt
+     - the same 30 samples: met at tt
    * - s21_worst
      - at least -10 dB
      - +12.9

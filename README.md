@@ -22,7 +22,8 @@ The figures below were taken on the schematic leaves with the extracted line cor
 | fine_range | at least 90 deg | 97.2 | 91.2 | ss_hot | chain, a5faec5, extracted core: met |
 | fine_step_max | at most 12 deg | 8.05 | 8.71 | ss_cold | chain, a5faec5, extracted core: met |
 | fine_step_min | at least 0 deg | 2.54 | 2.54 | ss_hot | chain, a5faec5, extracted core: met |
-| fine_step_max_mismatch, fine_step_min_mismatch | 12 deg, 0 deg | | | | no complete mismatch run of the present line yet |
+| fine_step_max_mismatch | at most 12 deg | 7.82 to 8.58 | 8.58 | tt | fine, 30 samples at tt of the clean-clone run of a5faec5, extracted core: met at tt; the other corners had not finished |
+| fine_step_min_mismatch | at least 0 deg | 1.86 to 2.84 | 1.86 | tt | the same 30 samples: met at tt |
 | s21_worst | at least -10 dB | +12.9 | -13.0 | ss_hot | chain, a5faec5: missed, pending |
 | s11_worst | at most -8 dB | -12.2 | -9.68 | ff_cold | chain, a5faec5: met |
 | s22_worst | at most -8 dB | -10.3 | -8.65 | ss_hot | chain, a5faec5: met |
