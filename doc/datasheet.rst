@@ -188,10 +188,10 @@ The figures below were taken on the schematic leaves with the extracted line cor
      - supply at ss_hot and ss_cold (0.046), commit cfd7055
    * - detector_slope
      - at least 2 mV/dB
-     - 5.41
-     - 2.68
+     -  
+     - 2.73
      - ss_hot
-     - whole run of 0b22b90; the detector bench holds no block changed since
+     - detector at ss_hot, commit a5faec5 (the corner that sets the slope): met
    * - power
      - at most 16 mW
      - 14.97

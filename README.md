@@ -30,7 +30,7 @@ The figures below were taken on the schematic leaves with the extracted line cor
 | turn_typical, turn_corners | at most 12 deg | 8.05 | 8.71 | ss_cold | chain, a5faec5: met |
 | supply_phase | at most 1.5 deg | | 0.70 | ss_hot | supply at ss_hot and ss_cold (0.52), commit cfd7055; tt and ff_cold not run |
 | supply_gain | at most 0.3 dB | | 0.061 | ss_hot | supply at ss_hot and ss_cold (0.046), commit cfd7055 |
-| detector_slope | at least 2 mV/dB | 5.41 | 2.68 | ss_hot | whole run of 0b22b90; the detector bench holds no block changed since |
+| detector_slope | at least 2 mV/dB | | 2.73 | ss_hot | detector at ss_hot, commit a5faec5 (the corner that sets the slope): met |
 | power | at most 16 mW | 14.97 | | tt | power, commit cfd7055: met |
 | gain_stage_stability | at least 1 | 1.076 | 1.072 | ff_cold | gain_stage at the four corners (1.081 at ss_hot, 1.083 at ss_cold), commits cfd7055 and a5faec5: met |
 | gate_rail_stability | at least 45 deg | 53.5 | 47.3 | ff_cold | gate_rail, commit 5d6fe77: met |
