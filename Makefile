@@ -3,7 +3,7 @@ export PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-LEAVES := line_core bit90 bit180 gain_cell detector test_buffer gate_rail
+LEAVES := line_core bit90 bit180 gain_cell gain_rail detector test_buffer gate_rail
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists rtl logic-bench datasheet test signoff clean

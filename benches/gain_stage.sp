@@ -1,4 +1,4 @@
-gain_stage: stability and S-parameters of one cell, the stage, and the stage with the detector, 1 to 300 GHz
+gain_stage: stability and S-parameters of each cell, the stage, and the stage loaded as in the chain, 1 to 300 GHz
 .include ../spice/coil.spice
 .include ../spice/gain_stage.spice
 .include host_ref.spice
@@ -6,39 +6,159 @@ gain_stage: stability and S-parameters of one cell, the stage, and the stage wit
 xhost iref 0 host_ref
 vsupply vdd 0 dc {vdd}
 vsupply_hbt vcc 0 dc {vcc}
-xrail iref vgh vgh vdd 0 gate_rail
+xgate iref vgh vgh vdd 0 gate_rail
 
-* one cell alone: ports 1 and 2
-xcell cell_in cell_out vcc 0 iref gain_cell
-vport1 cell_in 0 dc 0 ac 1 portnum 1 z0 50
-vport2 cell_out 0 dc 0 ac 0 portnum 2 z0 50
+* each cell alone, all four on one rail through meters, so the rail carries its full load: ports 1 to 8
+xrail iref rail rail vcc 0 gain_rail
+vmeter1 rail rail1 dc 0
+xcell1 cell1_a cell1_c rail1 0 gain_stage_cell1
+cblock1 cell1_a port1 10n
+cblock2 cell1_c port2 10n
+vmeter2 rail rail2 dc 0
+xcell2 cell2_a cell2_c rail2 0 gain_stage_cell2
+cblock3 cell2_a port3 10n
+cblock4 cell2_c port4 10n
+vmeter3 rail rail3 dc 0
+xcell3 cell3_a cell3_c rail3 0 gain_stage_cell3
+cblock5 cell3_a port5 10n
+cblock6 cell3_c port6 10n
+vmeter4 rail rail4 dc 0
+xcell4 cell4_a cell4_c rail4 0 gain_stage_cell4
+cblock7 cell4_a port7 10n
+cblock8 cell4_c port8 10n
 
-* the stage alone: ports 3 and 4
-xstage stage_in stage_out vcc 0 iref gain_stage
-vport3 stage_in 0 dc 0 ac 0 portnum 3 z0 50
-vport4 stage_out 0 dc 0 ac 0 portnum 4 z0 50
+* the stage alone: ports 9 and 10
+xstage port9 port10 vcc 0 iref gain_stage
 
-* the stage loaded as in the chain, detector and test buffer off: ports 5 and 6
-xloaded loaded_in loaded_out vcc 0 iref gain_stage
-cwire loaded_out 0 3f
-xdet loaded_out det vcc 0 iref det_en detector
+* the stage loaded as in the chain, detector and test buffer off: ports 11 and 12
+xloaded port11 port12 vcc 0 iref gain_stage
+cwire_in port11 0 3f
+cwire_out port12 0 3f
+xdet port12 det vcc 0 iref det_en detector
 xbuf det atest vcc 0 iref det_en test_buffer
 ctester atest 0 20p
 rtester atest 0 1meg
 vtest test_off 0 dc 0
 rtest test_off det_en 1k
-vport5 loaded_in 0 dc 0 ac 0 portnum 5 z0 50
-vport6 loaded_out 0 dc 0 ac 0 portnum 6 z0 50
+
+* 50 ohm ports, each a 1 V source behind 50 ohm: s_ij = 2 v(port i) - (i = j) while port j drives
+* ngspice's sp takes minutes a point with twelve ports, so each port drives in an ac run of its own
+vdrive1 drive1 0 dc 0 ac 0
+rport1 drive1 port1 50
+vdrive2 drive2 0 dc 0 ac 0
+rport2 drive2 port2 50
+vdrive3 drive3 0 dc 0 ac 0
+rport3 drive3 port3 50
+vdrive4 drive4 0 dc 0 ac 0
+rport4 drive4 port4 50
+vdrive5 drive5 0 dc 0 ac 0
+rport5 drive5 port5 50
+vdrive6 drive6 0 dc 0 ac 0
+rport6 drive6 port6 50
+vdrive7 drive7 0 dc 0 ac 0
+rport7 drive7 port7 50
+vdrive8 drive8 0 dc 0 ac 0
+rport8 drive8 port8 50
+vdrive9 drive9 0 dc 0 ac 0
+rport9 drive9 port9 50
+vdrive10 drive10 0 dc 0 ac 0
+rport10 drive10 port10 50
+vdrive11 drive11 0 dc 0 ac 0
+rport11 drive11 port11 50
+vdrive12 drive12 0 dc 0 ac 0
+rport12 drive12 port12 50
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set appendwrite
 op
-let vce_lower = v(xcell.m)
-let cell_current_ma = -1000 * i(vsupply_hbt) / 3
-print vce_lower
-sp lin 300 1e9 300e9
-wrdata gain_stage.dat s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4 s_5_5 s_6_5 s_5_6 s_6_6
+* current into each cell's rail pin: its collector current and its own bias
+let cell1_current_ma = 1000 * i(vmeter1)
+let cell2_current_ma = 1000 * i(vmeter2)
+let cell3_current_ma = 1000 * i(vmeter3)
+let cell4_current_ma = 1000 * i(vmeter4)
+* lower device's vce, least of the four cells: the headroom that ss_cold sets
+let vce = vector(4)
+let vce[0] = v(xcell1.xs.xcore.m)
+let vce[1] = v(xcell2.xs.xcore.m)
+let vce[2] = v(xcell3.xs.xcore.m)
+let vce[3] = v(xcell4.xs.xcore.m)
+let vce_lower = vecmin(vce)
+let rail_v = v(rail)
+print cell1_current_ma cell2_current_ma cell3_current_ma cell4_current_ma vce_lower rail_v
+alter vdrive1 acmag = 1
+ac lin 300 1e9 300e9
+let s_1_1 = 2 * v(port1) - 1
+let s_2_1 = 2 * v(port2)
+wrdata gain_stage.dat s_1_1 s_2_1
+alter vdrive1 acmag = 0
+alter vdrive2 acmag = 1
+ac lin 300 1e9 300e9
+let s_2_2 = 2 * v(port2) - 1
+let s_1_2 = 2 * v(port1)
+wrdata gain_stage.dat s_2_2 s_1_2
+alter vdrive2 acmag = 0
+alter vdrive3 acmag = 1
+ac lin 300 1e9 300e9
+let s_3_3 = 2 * v(port3) - 1
+let s_4_3 = 2 * v(port4)
+wrdata gain_stage.dat s_3_3 s_4_3
+alter vdrive3 acmag = 0
+alter vdrive4 acmag = 1
+ac lin 300 1e9 300e9
+let s_4_4 = 2 * v(port4) - 1
+let s_3_4 = 2 * v(port3)
+wrdata gain_stage.dat s_4_4 s_3_4
+alter vdrive4 acmag = 0
+alter vdrive5 acmag = 1
+ac lin 300 1e9 300e9
+let s_5_5 = 2 * v(port5) - 1
+let s_6_5 = 2 * v(port6)
+wrdata gain_stage.dat s_5_5 s_6_5
+alter vdrive5 acmag = 0
+alter vdrive6 acmag = 1
+ac lin 300 1e9 300e9
+let s_6_6 = 2 * v(port6) - 1
+let s_5_6 = 2 * v(port5)
+wrdata gain_stage.dat s_6_6 s_5_6
+alter vdrive6 acmag = 0
+alter vdrive7 acmag = 1
+ac lin 300 1e9 300e9
+let s_7_7 = 2 * v(port7) - 1
+let s_8_7 = 2 * v(port8)
+wrdata gain_stage.dat s_7_7 s_8_7
+alter vdrive7 acmag = 0
+alter vdrive8 acmag = 1
+ac lin 300 1e9 300e9
+let s_8_8 = 2 * v(port8) - 1
+let s_7_8 = 2 * v(port7)
+wrdata gain_stage.dat s_8_8 s_7_8
+alter vdrive8 acmag = 0
+alter vdrive9 acmag = 1
+ac lin 300 1e9 300e9
+let s_9_9 = 2 * v(port9) - 1
+let s_10_9 = 2 * v(port10)
+wrdata gain_stage.dat s_9_9 s_10_9
+alter vdrive9 acmag = 0
+alter vdrive10 acmag = 1
+ac lin 300 1e9 300e9
+let s_10_10 = 2 * v(port10) - 1
+let s_9_10 = 2 * v(port9)
+wrdata gain_stage.dat s_10_10 s_9_10
+alter vdrive10 acmag = 0
+alter vdrive11 acmag = 1
+ac lin 300 1e9 300e9
+let s_11_11 = 2 * v(port11) - 1
+let s_12_11 = 2 * v(port12)
+wrdata gain_stage.dat s_11_11 s_12_11
+alter vdrive11 acmag = 0
+alter vdrive12 acmag = 1
+ac lin 300 1e9 300e9
+let s_12_12 = 2 * v(port12) - 1
+let s_11_12 = 2 * v(port11)
+wrdata gain_stage.dat s_12_12 s_11_12
+alter vdrive12 acmag = 0
 .endc
 .end

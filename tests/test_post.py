@@ -106,24 +106,85 @@ def test_detector_needs_every_step(tmp_path):
         post.detector(tmp_path)
 
 
-def write_gain_stage(path, parts):
-    """parts: three (s11, s21, s12, s22) tuples for ports (1, 2), (3, 4) and (5, 6)."""
-    names, values = ["frequency"], []
-    for (first, second), (s11, s21, s12, s22) in zip(((1, 2), (3, 4), (5, 6)), parts):
-        for name, value in ((f"s_{first}_{first}", s11), (f"s_{second}_{first}", s21), (f"s_{first}_{second}", s12), (f"s_{second}_{second}", s22)):
-            names += [name, name]
-            values += [complex(value).real, complex(value).imag]
-    lines = [" ".join(names)] + [" ".join(f"{value: .8e}" for value in [f, *values]) for f in (139e9, 140e9, 141e9)]
+def write_gain_stage(path, parts, hz=(139e9, 140e9, 141e9)):
+    """parts: six (s11, s21, s12, s22) tuples for ports (1, 2) to (11, 12), one ac run a driving port as the deck writes them."""
+    lines = []
+    for pair, (s11, s21, s12, s22) in enumerate(parts):
+        first, second = 2 * pair + 1, 2 * pair + 2
+        for driven, (own, other) in ((first, (s11, s21)), (second, (s22, s12))):
+            far = second if driven == first else first
+            names = ["frequency", f"s_{driven}_{driven}", f"s_{driven}_{driven}", f"s_{far}_{driven}", f"s_{far}_{driven}"]
+            lines.append(" ".join(names))
+            for f in hz:
+                lines.append(" ".join(f"{value: .8e}" for value in (f, complex(own).real, complex(own).imag, complex(other).real, complex(other).imag)))
     path.write_text("\n".join(lines) + "\n")
 
 
+STABLE, UNSTABLE = (0.001, 0.5, 0.5, 0.001), (0.001, 10, 0.2, 0.001)
+
+
 def test_gain_stage_picks_the_least_stable_part_in_any_place(tmp_path):
-    stable, unstable = (0.001, 0.5, 0.5, 0.001), (0.001, 10, 0.2, 0.001)
-    for order in ((stable, stable, unstable), (unstable, stable, stable), (stable, unstable, stable)):
-        write_gain_stage(tmp_path / "gain_stage.dat", order)
-        assert post.gain_stage(tmp_path)["mu_min"] == pytest.approx(0.5, rel=0.01)
-    write_gain_stage(tmp_path / "gain_stage.dat", (stable, stable, (0.1, 10, 0.01, 0.2)))
+    for place in range(6):
+        parts = [STABLE] * 6
+        parts[place] = UNSTABLE
+        write_gain_stage(tmp_path / "gain_stage.dat", parts)
+        figures = post.gain_stage(tmp_path)
+        assert figures["mu_min"] == pytest.approx(0.5, rel=0.01)
+        if place < 4:
+            assert figures[f"cell{place + 1}_mu_min"] == pytest.approx(0.5, rel=0.01)
+            assert figures[f"cell{place + 1}_k_min"] == pytest.approx(1.25, rel=0.01)
+
+
+def test_gain_stage_figures_come_from_the_loaded_stage(tmp_path):
+    write_gain_stage(tmp_path / "gain_stage.dat", [STABLE] * 4 + [(0.1, 5, 0.01, 0.1), (0.1, 10, 0.01, 0.2)])
     figures = post.gain_stage(tmp_path)
     assert figures["s21_db"] == pytest.approx(20.0)
-    assert figures["cell_s21_db"] == pytest.approx(-6.0206, abs=1e-3)
+    assert figures["s21_stage_db"] == pytest.approx(13.979, abs=1e-3)
     assert figures["s22_max_db"] == pytest.approx(-13.979, abs=1e-3)
+    assert figures["s11_max_db"] == pytest.approx(-20.0, abs=1e-3)
+    assert figures["cell1_k_min"] == pytest.approx(2.125, rel=1e-3)
+
+
+def test_gain_stage_refuses_a_missing_run(tmp_path):
+    write_gain_stage(tmp_path / "gain_stage.dat", [STABLE] * 5)
+    with pytest.raises(MeasurementError):
+        post.gain_stage(tmp_path)
+
+
+def test_gain_stage_refuses_runs_on_other_frequencies(tmp_path):
+    write_gain_stage(tmp_path / "gain_stage.dat", [STABLE] * 6)
+    text = (tmp_path / "gain_stage.dat").read_text()
+    (tmp_path / "gain_stage.dat").write_text(text + "frequency s_99_99 s_99_99\n 1.4e11 0 0\n")
+    with pytest.raises(MeasurementError):
+        post.gain_stage(tmp_path)
+
+
+def loop_block(hz, **loops):
+    lines = [" ".join(["frequency"] + [name for name in loops for _ in range(2)])]
+    for index, f in enumerate(hz):
+        values = [f] + [part for gain in loops.values() for part in (gain[index].real, gain[index].imag)]
+        lines.append(" ".join(f"{value: .8e}" for value in values))
+    return "\n".join(lines) + "\n"
+
+
+def two_pole(gain, first, second, hz):
+    s = 2j * np.pi * hz
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def test_regulator_takes_the_least_margin_of_its_loops(tmp_path):
+    hz = np.logspace(2, 10, 2001)
+    wide, narrow = two_pole(1000, 1e3, 1e8, hz), two_pole(1000, 1e3, 1e6, hz)
+    for first, second in ((wide, narrow), (narrow, wide)):
+        (tmp_path / "regulator.dat").write_text(loop_block(hz, loop_rail=first, loop_base=second))
+        figures = post.regulator(tmp_path)
+        assert figures["phase_margin_deg"] == pytest.approx(min(figures["rail_phase_margin_deg"], figures["base_phase_margin_deg"]))
+        assert figures["phase_margin_deg"] == pytest.approx(180 - 90 - np.degrees(np.arctan(786e3 / 1e6)), abs=0.5)
+
+
+def test_regulator_refuses_a_file_without_loops(tmp_path):
+    hz = np.logspace(2, 10, 11)
+    (tmp_path / "regulator.dat").write_text(loop_block(hz, gain=two_pole(1000, 1e3, 1e6, hz)))
+    with pytest.raises(MeasurementError):
+        post.regulator(tmp_path)
+    assert post.main(["regulator", str(tmp_path / "absent")]) == 1

@@ -75,6 +75,13 @@ def test_mu_of_an_attenuator_and_an_unstable_amplifier():
     assert rf.mu(two_port(0, 10, 0.2, 0)) == pytest.approx([0.5] * 3)
 
 
+def test_rollett_of_an_attenuator_and_an_unstable_amplifier():
+    assert rf.rollett(two_port(0, 0.5, 0.5, 0)) == pytest.approx([2.125] * 3)
+    # k above 1 with |delta| = 2: unstable all the same, which is why mu is the figure
+    assert rf.rollett(two_port(0, 10, 0.2, 0)) == pytest.approx([1.25] * 3)
+    assert rf.rollett(two_port(0.5, 0.5, 0.5, 0)) == pytest.approx([(1 - 0.25 + 0.0625) / 0.5] * 3)
+
+
 def test_network_refuses_missing_vectors():
     with pytest.raises(MeasurementError):
         rf.network({"frequency": np.array([1.0, 2.0]), "s_1_1": np.zeros(2)})

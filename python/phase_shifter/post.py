@@ -65,21 +65,63 @@ def supply(folder):
             "phase_shift_vdd_deg": shifts[0][0], "phase_shift_vcc_deg": shifts[1][0]}
 
 
+GAIN_CELLS = 4
+
+
+def merged(path):
+    """The blocks of one file, each ac run adding its own vectors, joined on their common frequency points."""
+    blocks = read_blocks(path)
+    joined = {}
+    for block in blocks:
+        frequency, = need(block, "frequency", where=str(path))
+        if "frequency" in joined and (len(frequency) != len(joined["frequency"]) or np.any(frequency != joined["frequency"])):
+            raise MeasurementError(f"{path}: the runs hold different frequencies")
+        for name, values in block.items():
+            if name != "frequency" and name in joined:
+                raise MeasurementError(f"{path}: the vector {name} appears in two runs")
+            joined[name] = values
+    return joined
+
+
+def two_port(block, first, second, where):
+    """The two-port between ports first and second of a multiport sp run."""
+    frequency, = need(block, "frequency", where=where)
+    names = {f"s_{a}_{b}": f"s_{x}_{y}" for a, x in ((1, first), (2, second)) for b, y in ((1, first), (2, second))}
+    return rf.network({"frequency": frequency, **dict(zip(names, need(block, *names.values(), where=where)))})
+
+
 def gain_stage(folder):
-    """One cell (ports 1, 2), the stage (3, 4) and the stage with the detector on its output (5, 6)."""
-    block = read_blocks(folder / "gain_stage.dat")[0]
-    frequency, = need(block, "frequency", where="gain_stage.dat")
-    nets = []
-    for first, second in ((1, 2), (3, 4), (5, 6)):
-        names = {f"s_{a}_{b}": f"s_{x}_{y}" for a, x in ((1, first), (2, second)) for b, y in ((1, first), (2, second))}
-        nets.append(rf.network({"frequency": frequency, **dict(zip(names, need(block, *names.values(), where="gain_stage.dat")))}))
-    cell, stage, loaded = nets
+    """Each cell alone (ports 1 to 8, two a cell), the stage (9, 10) and the stage loaded as in the chain (11, 12)."""
+    block = merged(folder / "gain_stage.dat")
+    cells = [two_port(block, 2 * k + 1, 2 * k + 2, "gain_stage.dat") for k in range(GAIN_CELLS)]
+    stage = two_port(block, 2 * GAIN_CELLS + 1, 2 * GAIN_CELLS + 2, "gain_stage.dat")
+    loaded = two_port(block, 2 * GAIN_CELLS + 3, 2 * GAIN_CELLS + 4, "gain_stage.dat")
     centre = rf.at(loaded)
     band = (loaded.f >= 130e9 - 1) & (loaded.f <= 150e9 + 1)
-    return {"mu_min": min(rf.mu(net).min() for net in nets),
-            "mu_cell_min": rf.mu(cell).min(), "mu_stage_min": rf.mu(stage).min(), "mu_loaded_min": rf.mu(loaded).min(),
-            "cell_s21_db": rf.db(cell.s[centre, 1, 0]), "s21_db": rf.db(loaded.s[centre, 1, 0]),
-            "s11_max_db": rf.db(loaded.s[band, 0, 0]).max(), "s22_max_db": rf.db(loaded.s[band, 1, 1]).max()}
+    figures = {"mu_min": min(rf.mu(net).min() for net in [*cells, stage, loaded])}
+    for k, cell in enumerate(cells, 1):
+        figures[f"cell{k}_mu_min"] = rf.mu(cell).min()
+        figures[f"cell{k}_k_min"] = rf.rollett(cell).min()
+    figures.update({"mu_stage_min": rf.mu(stage).min(), "mu_loaded_min": rf.mu(loaded).min(),
+                    "s21_db": rf.db(loaded.s[centre, 1, 0]), "s21_stage_db": rf.db(stage.s[centre, 1, 0]),
+                    "s11_max_db": rf.db(loaded.s[band, 0, 0]).max(), "s22_max_db": rf.db(loaded.s[band, 1, 1]).max()})
+    return figures
+
+
+def regulator(folder):
+    """Phase margin of every loop that regulator.dat holds, one vector a loop named loop_NAME; the least is the figure."""
+    block = read_blocks(folder / "regulator.dat")[0]
+    frequency, = need(block, "frequency", where="regulator.dat")
+    loops = sorted(name for name in block if name.startswith("loop_"))
+    if not loops:
+        raise MeasurementError("regulator.dat holds no loop_ vector")
+    figures = {}
+    for name in loops:
+        margin, crossing = rf.phase_margin(np.real(frequency), block[name])
+        figures[f"{name[5:]}_phase_margin_deg"] = margin
+        figures[f"{name[5:]}_crossover_mhz"] = crossing / 1e6
+        figures[f"{name[5:]}_loop_gain_db"] = rf.db(block[name][0])
+    return {"phase_margin_deg": min(figures[f"{name[5:]}_phase_margin_deg"] for name in loops), **figures}
 
 
 def gate_rail(folder):
@@ -98,7 +140,7 @@ def detector(folder):
     return {"slope_min_mv_db": rf.slope_min(np.real(power)[inside], np.real(volts)[inside])}
 
 
-BENCHES = {name: globals()[name] for name in ("chain", "fine", "supply", "gain_stage", "gate_rail", "detector")}
+BENCHES = {name: globals()[name] for name in ("chain", "fine", "supply", "gain_stage", "regulator", "gate_rail", "detector")}
 
 
 def run(measure):

@@ -82,6 +82,13 @@ def mu(net):
     return (1.0 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
+def rollett(net):
+    """Rollett stability factor k at every frequency."""
+    s11, s12, s21, s22 = net.s[:, 0, 0], net.s[:, 0, 1], net.s[:, 1, 0], net.s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1.0 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2.0 * np.abs(s12 * s21))
+
+
 def phase_margin(frequency, loop_gain):
     """Phase margin in degrees at the first fall of |T| through 1, T being the loop gain (positive at DC).
 
