@@ -5,7 +5,8 @@ regulator: loop gain of the gain stage's rail at full load
 
 xhost iref 0 host_ref
 vsupply vdd 0 dc {vdd}
-vsupply_hbt vcc 0 dc {vcc}
+* vcc rises from 0 V in the start-up transient; op and ac take its dc value
+vsupply_hbt vcc 0 dc {vcc} pwl(0 0 200n {vcc})
 xgate iref vgh vgh vdd 0 gate_rail
 
 * the stage as in the chain: its four cells load the rail, and its rf ports see 50 ohm
@@ -29,5 +30,11 @@ print rail_v headroom_mv vcc_current_ma
 ac dec 40 1e3 1e10
 let loop_rail = -v(rail) / v(sense)
 wrdata regulator.dat loop_rail
+
+* start-up from a dead supply: the rail must come back to its operating point
+tran 2n 6u
+meas tran rail_start avg v(rail) from=5.5u to=6u
+let start_error_mv = 1000 * abs(rail_start - op1.rail_v)
+print start_error_mv
 .endc
 .end

@@ -123,3 +123,24 @@ C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=CL w=40u l=40u m=4 model=cap_cmim sp
 C {lab_pin.sym} 1800 -30 0 0 {name=l55 lab=rail}
 C {lab_pin.sym} 1800 30 0 0 {name=l56 lab=vss}
 T {9.6 pF at the rail} 1840 10 0 0 0.2 0.2 {}
+
+T {start-up: with the rail at 0 V, vref and fb both sit at 0 V and the amplifier holds the pass device off} 2000 -340 0 0 0.25 0.25 {}
+
+C {sg13g2_pr/rhigh.sym} 2000 -200 0 0 {name=RST w=0.5u l=184u b=1 m=1 model=rhigh body=vss spiceprefix=X}
+C {lab_pin.sym} 2000 -230 0 0 {name=l57 lab=vcc}
+C {lab_pin.sym} 2000 -170 0 0 {name=l58 lab=st}
+T {about 1 Mohm, 1.4 uA} 2040 -190 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=MSE l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l59 lab=st}
+C {lab_pin.sym} 1980 0 0 0 {name=l60 lab=rail}
+C {lab_pin.sym} 2020 30 0 0 {name=l61 lab=vss}
+C {lab_pin.sym} 2020 0 0 0 {name=l62 lab=vss}
+T {holds st low once the rail passes its threshold} 2040 10 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 0 0 0 {name=MST l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 0 {name=l63 lab=pg}
+C {lab_pin.sym} 2180 0 0 0 {name=l64 lab=st}
+C {lab_pin.sym} 2220 30 0 0 {name=l65 lab=vss}
+C {lab_pin.sym} 2220 0 0 0 {name=l66 lab=vss}
+T {pulls the pass gate down while the rail is low} 2240 10 0 0 0.2 0.2 {}
