@@ -52,7 +52,7 @@ T {feed of 2.5 kohm from the rail: the diode current grows as vbe falls, so the 
 C {sg13g2_pr/rsil.sym} 200 300 0 0 {name=RSH w=0.5u l=89.3u b=19 model=rsil body=vss spiceprefix=X}
 C {lab_pin.sym} 200 270 0 0 {name=l17 lab=d}
 C {lab_pin.sym} 200 330 0 0 {name=l18 lab=vss}
-T {about 25 kohm of rsil: steals less hot, which lifts ss_hot by 5%} 240 310 0 0 0.2 0.2 {}
+T {about 25 kohm of rsil: steals less hot, which lifts ss_hot against tt by about 8%} 240 310 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/npn13G2.sym} 400 300 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 270 0 0 {name=l19 lab=d}

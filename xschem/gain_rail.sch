@@ -44,7 +44,7 @@ T {one unit, 25 uA through ra} 440 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=RA w=1u l=171u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 400 -230 0 0 {name=l17 lab=sense}
 C {lab_pin.sym} 400 -170 0 0 {name=l18 lab=vref}
-T {the reference hangs from the rail, so no pmos copy from vcc can move it; rail = iref x ra / (1 - fb ratio)} 440 -190 0 0 0.2 0.2 {}
+T {the reference hangs from the rail, so no pmos copy on vcc can move it: rail = (iref / 4) x ra / (1 - 0.223)} 440 -190 0 0 0.2 0.2 {}
 
 T {sense divider, 0.223 of the rail} 600 -340 0 0 0.25 0.25 {}
 
@@ -94,7 +94,7 @@ T {9.6 pF: dominant pole at ea} 1240 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 100 0 0 {name=RZ w=1u l=25u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 1200 70 0 0 {name=l41 lab=ez}
 C {lab_pin.sym} 1200 130 0 0 {name=l42 lab=vss}
-T {zero near the pole at pg, 30 deg more margin at ff_cold} 1240 110 0 0 0.2 0.2 {}
+T {zero near the pole at pg: 65 deg at ff_cold against 26 without it} 1240 110 0 0 0.2 0.2 {}
 
 T {second stage: the pass device mirrors md} 1400 -340 0 0 0.25 0.25 {}
 

@@ -1,4 +1,6 @@
 Gain stage supply sensitivity
 =============================
 
-A 60 mV step of vcc at tt moves S21 at 140 GHz by 0.51 dB and its phase by 2.8 degrees in the S-parameter deck of the stage, against 0.15 dB and 0.7 degree. The cascode base follows vcc, so the lower transistor's Vce and its forward-biased base-collector junction follow the step, and with the cascode bases held at a fixed 1.5 V the same step moves S21 by 0.12 dB and 0.03 degree. This is not fixed yet, because at ss_cold the cascode base must stay within 55 mV of vcc to keep 0.4 V across the lower transistor.
+In the two-cell stage a 60 mV step of vcc at tt moved S21 by 0.51 dB and its phase by 2.8 degrees, because the cascode base followed vcc. Each cell then got a shunt regulator for its cascode base, but the collector still hung from vcc, and at ss_hot a step moved the chain by 1.03 degrees. The review of the three-cell plan put three matched cells on vcc at 2 to 5 degrees.
+
+The cells' collectors, cascode bases and bias diodes now run from one rail made by gain_rail, 1.353 V at tt and 1.344 V at ss_hot, which leaves 81 mV below vcc at ss_hot. In the supply bench the vcc step moves the chain by 0.06 degree at ss_cold and 0.11 degree at ss_hot, so nearly all of supply_phase there comes from the vdd step (1.47 and 1.40 degrees), which reaches the fine line through the gate rail.
