@@ -44,7 +44,7 @@ T {one unit, 25 uA through ra} 440 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=RA w=1u l=171u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 400 -230 0 0 {name=l17 lab=sense}
 C {lab_pin.sym} 400 -170 0 0 {name=l18 lab=vref}
-T {the reference hangs from the rail, so no pmos copy from vcc can move it; rail = iref x ra / (1 - fb ratio)} 440 -190 0 0 0.2 0.2 {}
+T {the reference hangs from the rail, so no pmos copy on vcc can move it: rail = (iref / 4) x ra / (1 - 0.223)} 440 -190 0 0 0.2 0.2 {}
 
 T {sense divider, 0.223 of the rail} 600 -340 0 0 0.25 0.25 {}
 
@@ -94,7 +94,7 @@ T {9.6 pF: dominant pole at ea} 1240 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 100 0 0 {name=RZ w=1u l=25u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 1200 70 0 0 {name=l41 lab=ez}
 C {lab_pin.sym} 1200 130 0 0 {name=l42 lab=vss}
-T {zero near the pole at pg, 30 deg more margin at ff_cold} 1240 110 0 0 0.2 0.2 {}
+T {zero near the pole at pg: 65 deg at ff_cold against 26 without it} 1240 110 0 0 0.2 0.2 {}
 
 T {second stage: the pass device mirrors md} 1400 -340 0 0 0.25 0.25 {}
 
@@ -123,3 +123,24 @@ C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=CL w=40u l=40u m=4 model=cap_cmim sp
 C {lab_pin.sym} 1800 -30 0 0 {name=l55 lab=rail}
 C {lab_pin.sym} 1800 30 0 0 {name=l56 lab=vss}
 T {9.6 pF at the rail} 1840 10 0 0 0.2 0.2 {}
+
+T {start-up: with the rail at 0 V, vref and fb both sit at 0 V and the amplifier holds the pass device off} 2000 -340 0 0 0.25 0.25 {}
+
+C {sg13g2_pr/rhigh.sym} 2000 -200 0 0 {name=RST w=0.5u l=184u b=1 m=1 model=rhigh body=vss spiceprefix=X}
+C {lab_pin.sym} 2000 -230 0 0 {name=l57 lab=vcc}
+C {lab_pin.sym} 2000 -170 0 0 {name=l58 lab=st}
+T {about 1 Mohm, 1.4 uA} 2040 -190 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=MSE l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l59 lab=st}
+C {lab_pin.sym} 1980 0 0 0 {name=l60 lab=rail}
+C {lab_pin.sym} 2020 30 0 0 {name=l61 lab=vss}
+C {lab_pin.sym} 2020 0 0 0 {name=l62 lab=vss}
+T {holds st low once the rail passes its threshold} 2040 10 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 0 0 0 {name=MST l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 0 {name=l63 lab=pg}
+C {lab_pin.sym} 2180 0 0 0 {name=l64 lab=st}
+C {lab_pin.sym} 2220 30 0 0 {name=l65 lab=vss}
+C {lab_pin.sym} 2220 0 0 0 {name=l66 lab=vss}
+T {pulls the pass gate down while the rail is low} 2240 10 0 0 0.2 0.2 {}
