@@ -109,7 +109,7 @@ Each reading is judged by its difference from the tone-off reading. The tester's
 Figures
 -------
 
-The figures below were taken on the schematic leaves with the extracted line core. The chain rows come from the chain bench of the clean-clone run of commit a5faec5 at the four corners, and the other rows name the single-bench runs that gave them; rows with no run of the present design are marked so. Limits are those of the specification.
+The figures below were taken on the schematic leaves with the extracted line core. The chain rows come from single chain-bench runs of commit fef0403 at the four corners, the mismatch rows from the clean-clone run of commit a5faec5, and the other rows name the single-bench runs that gave them; rows with no run of the present design are marked so. Limits are those of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -122,22 +122,22 @@ The figures below were taken on the schematic leaves with the extracted line cor
      - Source
    * - fine_range
      - at least 90 deg
-     - 97.2
-     - 91.2
+     - 97.6
+     - 91.4
      - ss_hot
-     - chain, a5faec5, extracted core: met
+     - chain, fef0403, extracted core: met
    * - fine_step_max
      - at most 12 deg
-     - 8.05
-     - 8.71
+     - 7.92
+     - 8.79
      - ss_cold
-     - chain, a5faec5, extracted core: met
+     - chain, fef0403, extracted core: met
    * - fine_step_min
      - at least 0 deg
-     - 2.54
-     - 2.54
+     - 2.75
+     - 2.57
      - ss_hot
-     - chain, a5faec5, extracted core: met
+     - chain, fef0403, extracted core: met
    * - fine_step_max_mismatch
      - at most 12 deg
      - 7.82 to 8.58
@@ -152,40 +152,40 @@ The figures below were taken on the schematic leaves with the extracted line cor
      - the same 30 samples: met at tt
    * - s21_worst
      - at least -10 dB
-     - +12.9
-     - -13.0
+     - +9.81
+     - -11.2
      - ss_hot
-     - chain, a5faec5: missed, pending
+     - chain, fef0403: missed, pending
    * - s11_worst
      - at most -8 dB
      - -12.2
-     - -9.68
+     - -9.61
      - ff_cold
-     - chain, a5faec5: met
+     - chain, fef0403: met
    * - s22_worst
      - at most -8 dB
-     - -10.3
-     - -8.65
-     - ss_hot
-     - chain, a5faec5: met
+     - -11.7
+     - -9.62
+     - ff_cold
+     - chain, fef0403: met
    * - turn_typical, turn_corners
      - at most 12 deg
-     - 8.05
-     - 8.71
+     - 7.92
+     - 8.79
      - ss_cold
-     - chain, a5faec5: met
+     - chain, fef0403: met
    * - supply_phase
      - at most 1.5 deg
      -  
      - 0.70
      - ss_hot
-     - supply at ss_hot and ss_cold (0.52), commit cfd7055; tt and ff_cold not run
+     - supply at ss_hot and ss_cold (0.52) on commit cfd7055, whose stage came before the last one; not run on fef0403
    * - supply_gain
      - at most 0.3 dB
      -  
      - 0.061
      - ss_hot
-     - supply at ss_hot and ss_cold (0.046), commit cfd7055
+     - supply at ss_hot and ss_cold (0.046) on commit cfd7055; not run on fef0403
    * - detector_slope
      - at least 2 mV/dB
      -  
@@ -194,16 +194,16 @@ The figures below were taken on the schematic leaves with the extracted line cor
      - detector at ss_hot, commit a5faec5 (the corner that sets the slope): met
    * - power
      - at most 16 mW
-     - 14.97
+     - 14.94
      -  
      - tt
-     - power, commit cfd7055: met
+     - power on the stage of fef0403, run on its own branch before the merge: met
    * - gain_stage_stability
      - at least 1
-     - 1.076
-     - 1.072
+     - 1.066
+     - 1.063
      - ff_cold
-     - gain_stage at the four corners (1.081 at ss_hot, 1.083 at ss_cold), commits cfd7055 and a5faec5: met
+     - gain_stage at the four corners on the stage of fef0403 (1.071 at ss_hot, 1.072 at ss_cold), run on its own branch before the merge: met
    * - gate_rail_stability
      - at least 45 deg
      - 53.5
@@ -237,15 +237,15 @@ The figures below were taken on the schematic leaves with the extracted line cor
    * - gain_spread (stretch)
      - at most 5 dB
      - 10.4
-     - 12.9
+     - 12.8
      - ss_cold
-     - chain, a5faec5: missed
+     - chain, fef0403: missed
    * - fine_range_band (stretch)
      - at least 90 deg
-     - 89.4
+     - 88.9
      - 83.9
      - ss_hot
-     - chain, a5faec5: missed
+     - chain, fef0403: missed
 
 Area
 ----
