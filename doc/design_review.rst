@@ -130,7 +130,7 @@ Rows are those of the specification's sign-off configuration; "bench" names a be
      - Three cells give 12.6 to 14.8 dB at ss_hot once every return loss holds at every corner, so the worst state lands at -9.6 to -11.8 dB, and cells mirrored from iref run 10% low at ss_hot.
      - serious
      - Four cells on one rail, matched as one stage, whose bias rises toward ss_hot (2.35 mA a cell at ss_hot, 1.9 mA at ff_cold). The line was resized on the drawn core instead of gaining the 0.5 dB the schematic sweep promised, because the drains' wiring costs about 2.5 dB at equal range.
-     - s21_worst at every corner (pending: -13.0 dB at ss_hot); the gain_stage bench prints each cell's current
+     - s21_worst at every corner (pending: -11.2 dB at ss_hot with the last stage, commit fef0403); the gain_stage bench prints each cell's current
    * - G2
      - A 60 mV vcc step moves three unregulated cells by 2.2 to 5.2 degrees and up to 0.77 dB at ss_hot.
      - serious
@@ -159,7 +159,7 @@ Rows are those of the specification's sign-off configuration; "bench" names a be
    * - 25
      - The gain stage's rail has its reference leg on the rail and no start-up row. With vcc and vdd ramped from 0 in 200 ns at ss_cold it starts after 2.4 us, 28 of 30 mismatch samples are still at 0 V at 2 us, and a 20 mV offset forced into its amplifier holds it at 0 V for 10 us.
      - major
-     - Not fixed. A start-up aid that pulls the pass device's gate low while the rail is below about 0.5 V, and a start-up row like the gate rail's.
+     - The last version of the stage adds a start-up device to the rail and a start-up transient to the regulator bench; the review has not run it again, and no row holds the start-up yet.
      - the review's start-up decks at ss_cold; pending
    * - 26
      - Under mismatch the rail's set point reaches 50 mV of headroom at ss_hot (36 mV at ss_cold), where one sample's loop gain falls to 3.9 dB and a 60 mV vcc step moves the stage by 0.199 dB. No limit was broken in 30 samples.
