@@ -59,6 +59,8 @@ while code < 64
   sp lin 31 125e9 155e9
   let state = vector(length(frequency)) * 0 + code
   wrdata chain.dat state s_1_1 s_2_1 s_1_2 s_2_2
+  * drop the analysis once written: each kept plot holds every node, about 30 MB a state on the extracted core
+  destroy $curplot
   let code = code + 1
 end
 .endc

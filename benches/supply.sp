@@ -76,6 +76,8 @@ while run < 3
     let state = vector(length(frequency)) * 0 + code
     let setting = vector(length(frequency)) * 0 + run
     wrdata supply.dat setting state s_1_1 s_2_1 s_1_2 s_2_2
+    * drop the analysis once written: each kept plot holds every node, about 30 MB a state on the extracted core
+    destroy $curplot
     let code = code + 1
   end
   let run = run + 1

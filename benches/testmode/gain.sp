@@ -47,6 +47,8 @@ while step < 8
   sp lin 3 139e9 141e9
   let state = vector(length(frequency)) * 0 + step
   wrdata gain.dat state s_1_1 s_2_1 s_1_2 s_2_2
+  * drop the analysis once written: each kept plot holds every node, about 30 MB a state on the extracted core
+  destroy $curplot
   let step = step + 1
 end
 .endc
