@@ -31,10 +31,17 @@ ac dec 40 1e3 1e10
 let loop_rail = -v(rail) / v(sense)
 wrdata regulator.dat loop_rail
 
-* start-up from a dead supply: the rail must come back to its operating point
+* start-up from a dead supply, fast and as a bench supply ramps it: the rail must come back to its operating point
 tran 2n 6u
 meas tran rail_start avg v(rail) from=5.5u to=6u
-let start_error_mv = 1000 * abs(rail_start - op1.rail_v)
-print start_error_mv
+let fast_start_error_mv = 1000 * abs(rail_start - op1.rail_v)
+let ramp_end = op1.vcc
+alter @vsupply_hbt[pwl] = [ 0 0 1m $&ramp_end ]
+tran 1u 1.2m
+meas tran rail_slow avg v(rail) from=1.15m to=1.2m
+let slow_start_error_mv = 1000 * abs(rail_slow - op1.rail_v)
+let fast_start_error_mv = tran1.fast_start_error_mv
+let start_error_mv = fast_start_error_mv + (slow_start_error_mv - fast_start_error_mv) * (slow_start_error_mv gt fast_start_error_mv)
+print fast_start_error_mv slow_start_error_mv start_error_mv
 .endc
 .end

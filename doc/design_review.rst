@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was built, by reviewers who had only the specification and the plan.
 They worked concrete cases by hand and with small numeric models, and reported only faults that they could show.
-A second review of the plan added three cases (13 to 15), and a review of the plan's growth to a multi-cell gain stage added G1 to G4. The four-cell stage, the gate rail's new reference leg, the line resized on the drawn core and the recentred bit90 then had their own review by a reviewer with no part in them, with ngspice runs at the corners, at crossings and with 30 mismatch samples (23 to 27). It found the gate rail change sound at no load, at 1 uA and at full load at every corner it ran, the stage stable at ff_cold with passives wcs (mu 1.076), and the supply rows met at ss_hot and ss_cold (0.70 and 0.52 deg). Four later departures from the plan, bit180's loads without parallel coils, bit90 as a switched tee, the gain cell's regulated cascode base and the four-unit iref master, had their own review by a reviewer who had no part in them, with single-threaded ngspice runs on the schematics at the four corners and at crossings of them (16 to 22). That review found the bit180 change sound at every corner and crossing it ran.
+A second review of the plan added three cases (13 to 15), and a review of the plan's growth to a multi-cell gain stage added G1 to G4. The four-cell stage, the gate rail's new reference leg, the line resized on the drawn core and the recentred bit90 then had their own review by a reviewer with no part in them, with ngspice runs at the corners, at crossings and with 30 mismatch samples (23 to 27). A last review, of the gain rail's start-up device alone, gave cases 28 and 29 and closed 25. The review of the four-cell stage found the gate rail change sound at no load, at 1 uA and at full load at every corner it ran, the stage stable at ff_cold with passives wcs (mu 1.076), and the supply rows met at ss_hot and ss_cold (0.70 and 0.52 deg). Four later departures from the plan, bit180's loads without parallel coils, bit90 as a switched tee, the gain cell's regulated cascode base and the four-unit iref master, had their own review by a reviewer who had no part in them, with single-threaded ngspice runs on the schematics at the four corners and at crossings of them (16 to 22). That review found the bit180 change sound at every corner and crossing it ran.
 The table gives each failing case, its severity, the fix or the reason for none, and the row or run that covers it.
 Rows are those of the specification's sign-off configuration; "bench" names a bench of that configuration.
 
@@ -159,8 +159,8 @@ Rows are those of the specification's sign-off configuration; "bench" names a be
    * - 25
      - The gain stage's rail has its reference leg on the rail and no start-up row. With vcc and vdd ramped from 0 in 200 ns at ss_cold it starts after 2.4 us, 28 of 30 mismatch samples are still at 0 V at 2 us, and a 20 mV offset forced into its amplifier holds it at 0 V for 10 us.
      - major
-     - The last version of the stage adds a start-up device to the rail and a start-up transient to the regulator bench; the review has not run it again, and no row holds the start-up yet.
-     - the review's start-up decks at ss_cold; pending
+     - A start-up device (MST, held off through MSE once the rail is up) pulls the pass gate down while the rail is low. A review of it by a reviewer with no part in it found the rail started in every case it ran: 200 ns, 10 us and 1 ms vcc ramps at tt, ss_hot, ss_cold and ff_cold, the host reference arriving 20 us after vcc, a 20 mV offset of either sign at the amplifier's reference input, 30 mismatch samples at ss_cold and at ss_hot, and a 5 us brown-out to 0.6 V. Once up, MST carries under 0.3 pA at every corner, also with vcc 60 mV low, and removing it moves the rail's 60 mV supply step by under 1 nV.
+     - gain_rail_startup (regulator bench: 200 ns and 1 ms ramps); the review's start-up decks and its regulator runs with 30 samples at ss_cold and ss_hot
    * - 26
      - Under mismatch the rail's set point reaches 50 mV of headroom at ss_hot (36 mV at ss_cold), where one sample's loop gain falls to 3.9 dB and a 60 mV vcc step moves the stage by 0.199 dB. No limit was broken in 30 samples.
      - minor
@@ -171,3 +171,13 @@ Rows are those of the specification's sign-off configuration; "bench" names a be
      - minor
      - The pending list, the crossings record and the README were brought up to date.
      - this manual
+   * - 28
+     - The regulator bench ramped vcc alone, in 200 ns, with the host reference on from the start, so no check held a slow ramp.
+     - minor
+     - The bench runs a second transient with a 1 ms vcc ramp, and gain_rail_startup takes the larger of the two start errors.
+     - gain_rail_startup
+   * - 29
+     - The rail's dropout under mismatch (case 26) shown again on the review's worst sample at ss_hot: 4.4 dB of loop gain, and a 60 mV vcc step moves the rail by 6.56 mV against 1.48 mV at the nominal sample. The supply bench was not run on that sample.
+     - minor
+     - Not fixed, as case 26.
+     - the review's regulator runs with 30 samples at ss_hot (sample 2); gain_rail_dropout (pending)
