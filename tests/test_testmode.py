@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -131,12 +133,12 @@ def test_fundamental_ignores_offset_and_harmonics():
     time = np.sort(np.random.default_rng(1).uniform(0, 200e-12, 4000))
     tone = 2 * np.pi * testmode.TONE_HZ * time
     volts = 0.7 + 0.05 * np.sin(tone + 0.3) + 0.02 * np.cos(2 * tone) + 0.01 * np.sin(3 * tone)
-    assert testmode.fundamental(time, volts, 10e-12, 190e-12) == pytest.approx(0.05, rel=2e-3)
-    assert testmode.fundamental(time, -volts, 10e-12, 190e-12) == pytest.approx(0.05, rel=2e-3)
+    assert testmode.fundamental(time, volts, 10e-12, 190e-12, testmode.TONE_HZ) == pytest.approx(0.05, rel=2e-3)
+    assert testmode.fundamental(time, -volts, 10e-12, 190e-12, testmode.TONE_HZ) == pytest.approx(0.05, rel=2e-3)
     with pytest.raises(MeasurementError):
-        testmode.fundamental(time, volts, 150e-12, 300e-12)
+        testmode.fundamental(time, volts, 150e-12, 300e-12, testmode.TONE_HZ)
     with pytest.raises(MeasurementError):
-        testmode.fundamental(time, volts, 10e-12, 12e-12)
+        testmode.fundamental(time, volts, 10e-12, 12e-12, testmode.TONE_HZ)
 
 
 def soft_limiter(levels, gain_db=12.0, saturation_dbm=0.0):
@@ -170,12 +172,24 @@ def write_sweep(path, levels, outputs, dwell=200e-12, names=("time", "v(power)",
 def test_sweep_reads_each_level(tmp_path):
     levels = np.arange(-45.0, 1.0, 3.0)
     write_sweep(tmp_path / "compression.dat", levels, soft_limiter(levels))
-    found, outputs = testmode.sweep(tmp_path)
+    found, outputs = testmode.sweep(tmp_path, testmode.TONE_HZ)
     assert found == pytest.approx(levels)
     assert outputs == pytest.approx(soft_limiter(levels), abs=0.02)
     write_sweep(tmp_path / "compression.dat", levels, soft_limiter(levels), names=("time", "v(power)", "v(out)"))
     with pytest.raises(MeasurementError):
-        testmode.sweep(tmp_path)
+        testmode.sweep(tmp_path, testmode.TONE_HZ)
     write_sweep(tmp_path / "compression.dat", levels[:2], soft_limiter(levels[:2]))
     with pytest.raises(MeasurementError):
-        testmode.sweep(tmp_path)
+        testmode.sweep(tmp_path, testmode.TONE_HZ)
+
+
+def test_prewarped_tone_maps_onto_140_ghz(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    frequency = testmode.simulated_tone_hz(root)
+    step = 0.25e-12
+    assert frequency == pytest.approx(139.44e9, rel=1e-4)
+    assert np.tan(np.pi * frequency * step) / (np.pi * step) == pytest.approx(testmode.TONE_HZ, rel=1e-9)
+    (tmp_path / "benches/testmode").mkdir(parents=True)
+    (tmp_path / testmode.TONE_FREQUENCY_FILE).write_text(".param tone_step=0.25n\n")
+    with pytest.raises(MeasurementError):
+        testmode.simulated_tone_hz(tmp_path)

@@ -28,7 +28,7 @@ N -280 -30 -280 -10 {lab=vss}
 C {lab_pin.sym} -280 -10 0 0 {name=l7 lab=vss}
 N -280 -60 -250 -60 {lab=vss}
 C {lab_pin.sym} -250 -60 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -200 0 0 {name=MP2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -200 0 0 {name=MP2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -80 -230 -80 -250 {lab=vgh}
 C {lab_pin.sym} -80 -250 0 0 {name=l9 lab=vgh}
 N -120 -200 -140 -200 {lab=sel_n}
@@ -37,7 +37,7 @@ N -80 -170 -80 -150 {lab=drive}
 C {lab_pin.sym} -80 -150 0 0 {name=l11 lab=drive}
 N -80 -200 -50 -200 {lab=vgh}
 C {lab_pin.sym} -50 -200 0 1 {name=l12 lab=vgh}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -60 0 0 {name=MN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -60 0 0 {name=MN2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -80 -90 -80 -110 {lab=drive}
 C {lab_pin.sym} -80 -110 0 0 {name=l13 lab=drive}
 N -120 -60 -140 -60 {lab=sel_n}
@@ -114,17 +114,17 @@ N 480 200 510 200 {lab=vss}
 C {lab_pin.sym} 510 200 0 1 {name=l40 lab=vss}
 T {off capacitance stands in for the hybrid node c, so the phase holds at the cap corners} 100 280 0 0 0.2 0.2 {}
 T {ron 8.7 ohm and coff 39 ff at 140 ghz; 1.6 um fingers balance gate and channel loss} 100 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 60 380 0 0 {name=RGA w=0.5e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 60 380 0 0 {name=RGA w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 60 350 60 330 {lab=drive}
 C {lab_pin.sym} 60 330 0 0 {name=l41 lab=drive}
 N 60 410 60 430 {lab=gate_through}
 C {lab_pin.sym} 60 430 0 0 {name=l42 lab=gate_through}
-C {sg13g2_pr/rppd.sym} 200 380 0 0 {name=RGB w=0.5e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 380 0 0 {name=RGB w=0.5e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 200 350 200 330 {lab=drive}
 C {lab_pin.sym} 200 330 0 0 {name=l43 lab=drive}
 N 200 410 200 430 {lab=gate_coupled}
 C {lab_pin.sym} 200 430 0 0 {name=l44 lab=gate_coupled}
-T {3 kohm floats the gates at 140 ghz, 10-90% edge 1.6 ns} 20 450 0 0 0.2 0.2 {}
+T {1.5 kohm floats the gates at 140 ghz, 10-90% edge 1 ns at ss_cold} 20 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 380 0 0 {name=RDA w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 400 350 400 330 {lab=through}
 C {lab_pin.sym} 400 330 0 0 {name=l45 lab=through}

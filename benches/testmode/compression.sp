@@ -4,6 +4,7 @@ testmode compression: the gain stage from a 50 ohm source into rfout loaded as i
 .include spice/coil.spice
 .include spice/gain_stage.spice
 .include benches/host_ref.spice
+.include benches/testmode/tone_frequency.spice
 
 xhost iref 0 host_ref
 vsupply vdd 0 dc {vdd}
@@ -19,7 +20,7 @@ rtester atest 0 1meg
 venable enable 0 dc {vdd}
 renable enable det_en 1k
 
-* available power in dBm (1 V = 1 dBm), 1 ns a level in 3 dB steps from -45 to 0 dBm
+* available power in dBm (1 V = 1 dBm), held for dwell at each level
 .param start=-75 step=4 dwell=1n
 vpower power 0 pwl(0 {start}
 + {1 * dwell} {start + 0 * step} {1 * dwell + 10p} {start + 1 * step} {2 * dwell} {start + 1 * step} {2 * dwell + 10p} {start + 2 * step}
@@ -33,7 +34,7 @@ vpower power 0 pwl(0 {start}
 + {17 * dwell} {start + 16 * step} {17 * dwell + 10p} {start + 17 * step} {18 * dwell} {start + 17 * step} {18 * dwell + 10p} {start + 18 * step}
 + {19 * dwell} {start + 18 * step} {19 * dwell + 10p} {start + 19 * step}
 + {20 * dwell} {start + 19 * step})
-btone tone 0 v = 2 * sqrt(0.1 * pow(10, v(power) / 10)) * sin(2 * pi * 140e9 * time)
+btone tone 0 v = 2 * sqrt(0.1 * pow(10, v(power) / 10)) * sin(2 * pi * tone_hz * time)
 rsource tone in 50
 
 * the integration of the transfer deck
@@ -44,7 +45,7 @@ set num_threads=1
 save v(rfout) v(power)
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 20n 0 0.25p
+tran 0.1n 20n 0 $&tone_step
 wrdata compression.dat v(power) v(rfout)
 .endc
 .end

@@ -8,6 +8,7 @@ testmode sequence: the quick test run by the sequencer at a 250 MHz tester clock
 .include phase_shifter.spice
 .include benches/host_ref.spice
 .include tone_level.spice
+.include benches/testmode/tone_frequency.spice
 
 xhost iref 0 host_ref
 vsupply vdd 0 dc {vdd}
@@ -41,12 +42,12 @@ vcode5 code5 0 dc 0
 * tone_dbm available from 50 ohm, from tone_level.spice
 .csparam tone_level = {tone_dbm}
 venvelope envelope 0 pwl(0 0 4n 0 4.05n 1)
-btone tone 0 v = v(envelope) * 2 * sqrt(0.1 * pow(10, tone_dbm / 10)) * sin(2 * pi * 140e9 * time)
+btone tone 0 v = v(envelope) * 2 * sqrt(0.1 * pow(10, tone_dbm / 10)) * sin(2 * pi * tone_hz * time)
 rsource tone rfin 50
 
 * ngspice holds trtol at 1 beside XSPICE devices, so a 140 GHz tone at reltol=1e-4 with gear takes hours:
-* the tone's decks run at reltol=1e-3 with trapezoidal steps and trtol=1, and no step over 0.25 ps,
-* because longer ones let trapezoidal integration detune the 140 GHz networks
+* the tone's decks run at reltol=1e-3 with trapezoidal steps and trtol=1, held at tone_step, where the
+* prewarped tone is answered as at 140 GHz
 .option reltol=1e-3 method=trap trtol=1
 
 .control
@@ -56,7 +57,7 @@ save v(xdut.xchain.ndet) v(test_done)
 set wr_singlescale
 set wr_vecnames
 let stop_time = first_edge + 8 * period
-tran 0.1n $&stop_time 0 0.25p
+tran 0.1n $&stop_time 0 $&tone_step
 meas tran tone_off avg v(xdut.xchain.ndet) from=3n to=4n
 
 * each code read over the last 1 ns of its cycle, its two halves apart, ending 100 ps before the next edge

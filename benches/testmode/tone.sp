@@ -7,6 +7,7 @@ testmode tone: one level of the tone-setting step, with the reference code 0 on 
 .include spice/rf_chain.spice
 .include benches/host_ref.spice
 .include tone_level.spice
+.include benches/testmode/tone_frequency.spice
 
 xhost iref 0 host_ref
 vsupply vdd 0 dc {vdd}
@@ -31,7 +32,7 @@ rtest test_on det_en 1k
 * tone_dbm available from 50 ohm, from tone_level.spice, on at 0.5 ns
 .csparam tone_level = {tone_dbm}
 venvelope envelope 0 pwl(0 0 0.5n 0 0.55n 1)
-btone tone 0 v = v(envelope) * 2 * sqrt(0.1 * pow(10, tone_dbm / 10)) * sin(2 * pi * 140e9 * time)
+btone tone 0 v = v(envelope) * 2 * sqrt(0.1 * pow(10, tone_dbm / 10)) * sin(2 * pi * tone_hz * time)
 rsource tone rfin 50
 
 .option reltol=1e-3 method=trap trtol=1
@@ -42,8 +43,8 @@ save v(xdut.ndet)
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-* no step over 0.25 ps: longer ones let trapezoidal integration detune the 140 GHz networks
-tran 0.1n 1.8n 0 0.25p
+* steps held at tone_step, where the prewarped tone is answered as at 140 GHz
+tran 0.1n 1.8n 0 $&tone_step
 meas tran tone_off avg v(xdut.ndet) from=0.2n to=0.5n
 
 * read 0.85 to 1.25 ns after the tone comes on, within a few percent of the settled rise, close enough to pick a step

@@ -2,6 +2,7 @@ testmode transfer: detector output against the power delivered at the rfout node
 .include header.spice
 .include cells.spice
 .include benches/host_ref.spice
+.include benches/testmode/tone_frequency.spice
 
 xhost iref 0 host_ref
 vsupply vdd 0 dc {vdd}
@@ -18,7 +19,7 @@ renable enable det_en 1k
 vpower power 0 pwl(0 -90 3n -90 3.02n -36 5.5n -36 5.52n -33 8n -33 8.02n -30 10.5n -30 10.52n -27 13n -27
 + 13.02n -24 15.5n -24 15.52n -21 18n -21 18.02n -18 20.5n -18 20.52n -15 23n -15 23.02n -12 25.5n -12 25.52n -9
 + 28n -9 28.02n -6 30.5n -6 30.52n -3 33n -3 33.02n 0 35.5n 0)
-btone tone 0 v = 2 * sqrt(0.1 * pow(10, v(power) / 10)) * sin(2 * pi * 140e9 * time)
+btone tone 0 v = 2 * sqrt(0.1 * pow(10, v(power) / 10)) * sin(2 * pi * tone_hz * time)
 rsource tone rfout 50
 rload rfout 0 50
 
@@ -30,8 +31,8 @@ rload rfout 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* no step over 0.25 ps: longer ones let trapezoidal integration detune the detector's 140 GHz input
-tran 1p 35.5n 0 0.25p
+* steps held at tone_step, where the prewarped tone is answered as at 140 GHz
+tran 1p 35.5n 0 $&tone_step
 * power delivered to the 50 ohm load at rfout, as the chain's S21 gives it, from the node's own rms
 let power_dbm = vector(13)
 let vout = vector(13)

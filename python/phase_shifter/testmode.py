@@ -22,7 +22,9 @@ from .wrdata import MeasurementError, need, read_blocks
 QUICK_CODES = [0, 15, 16, 31, 32, 47, 48, 63]
 TOLERANCE_DB = 1.0
 SETTLED_DB = 0.25
-DECKS = ("gain", "transfer", "pin", "onehot", "compression")
+SERIAL_DECKS = ("gain", "transfer", "pin")
+SIDE_DECKS = ("onehot", "compression")
+DECKS = SERIAL_DECKS + SIDE_DECKS
 
 # tone setting: code 0 has about the most gain of the quick codes, so the tone that puts it at the foot
 # of the detector's range keeps every code well below the gain stage's compression
@@ -33,18 +35,27 @@ TONE_STEPS = 18
 DETECTOR_RANGE_DBM = (-20.0, -5.0)
 
 TONE_HZ = 140e9
+TONE_FREQUENCY_FILE = "benches/testmode/tone_frequency.spice"
 COMPRESSION_DB = 1.0
 
 
-def run_deck(root, folder, name):
+def start_deck(root, folder, name):
     shutil.copy(root / f"benches/testmode/{name}.sp", folder / f"{name}.sp")
+    with open(folder / f"{name}.log", "w") as output:
+        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+
+
+def finish_deck(folder, name, process):
+    code = process.wait()
     log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
-    if done.returncode or errors:
-        raise MeasurementError(f"{name}.sp failed: {(errors or [f'exit code {done.returncode}'])[0]}; see {log}")
+    if code or errors:
+        raise MeasurementError(f"{name}.sp failed: {(errors or [f'exit code {code}'])[0]}; see {log}")
+
+
+def run_deck(root, folder, name):
+    finish_deck(folder, name, start_deck(root, folder, name))
 
 
 def set_tone(folder, level):
@@ -52,7 +63,10 @@ def set_tone(folder, level):
 
 
 def run_decks(root, folder):
-    """Run each deck in the run folder, one ngspice at a time, then step the tone and run the sequence at it."""
+    """Run each deck in the run folder, then step the tone and run the sequence at it.
+
+    The one-hot and compression decks need nothing of the others, so they run beside the tone steps and the sequence.
+    """
     for given, name in ((os.environ["SIGNOFF_HEADER"], "header.spice"), (os.environ["SIGNOFF_NETLIST"], "cells.spice")):
         if Path(given).resolve() != (folder / name).resolve():
             shutil.copy(given, folder / name)
@@ -63,19 +77,26 @@ def run_decks(root, folder):
     (folder / "phase_shifter.spice").write_text(top.replace("$ROOT/build/rtl/sequencer.vvp", "./sequencer.vvp"))
     for name in (*DECKS, "tone", "sequence"):
         (folder / f"{name}.dat").unlink(missing_ok=True)
-    for name in DECKS:
+    for name in SERIAL_DECKS:
         run_deck(root, folder, name)
-
-    power, transfer_rise, _ = transfer(folder)
-    chosen = None
-    for level in tone_levels():
-        set_tone(folder, level)
-        run_deck(root, folder, "tone")
-        chosen = choose_tone(*tone_readings(folder), power, transfer_rise)
-        if chosen is not None:
-            break
-    set_tone(folder, chosen)
-    run_deck(root, folder, "sequence")
+    beside = {name: start_deck(root, folder, name) for name in SIDE_DECKS}
+    try:
+        power, transfer_rise, _ = transfer(folder)
+        chosen = None
+        for level in tone_levels():
+            set_tone(folder, level)
+            run_deck(root, folder, "tone")
+            chosen = choose_tone(*tone_readings(folder), power, transfer_rise)
+            if chosen is not None:
+                break
+        set_tone(folder, chosen)
+        run_deck(root, folder, "sequence")
+    except BaseException:
+        for process in beside.values():
+            process.kill()
+        raise
+    for name, process in beside.items():
+        finish_deck(folder, name, process)
 
 
 def one_table(path):
@@ -149,7 +170,17 @@ def choose_tone(levels, rises, power, transfer_rise):
     return None
 
 
-def fundamental(time, volts, start, stop, frequency=TONE_HZ, harmonics=5):
+def simulated_tone_hz(root):
+    """The prewarped frequency at which the tone decks run their tone, from the step they hold."""
+    text = (root / TONE_FREQUENCY_FILE).read_text()
+    found = re.search(r"^\.param tone_step=([0-9.]+)p\s*$", text, re.M)
+    if not found:
+        raise MeasurementError(f"{TONE_FREQUENCY_FILE} gives no tone_step in ps")
+    step = float(found.group(1)) * 1e-12
+    return np.arctan(np.pi * TONE_HZ * step) / (np.pi * step)
+
+
+def fundamental(time, volts, start, stop, frequency, harmonics=5):
     """Peak amplitude at frequency from start to stop, fitted by least squares with the offset and harmonics."""
     inside = (time >= start) & (time <= stop)
     if (stop - start) * frequency < 1 or time[0] > start or time[-1] < stop or inside.sum() < 8 * harmonics:
@@ -162,7 +193,7 @@ def fundamental(time, volts, start, stop, frequency=TONE_HZ, harmonics=5):
     return float(np.hypot(fit[1], fit[2]))
 
 
-def sweep(folder):
+def sweep(folder, frequency):
     """(available power in dBm, power delivered to the 50 ohm load at rfout in dBm) of each step of the compression deck.
 
     Each level is read over the second half of the time that the staircase holds it.
@@ -176,7 +207,7 @@ def sweep(folder):
         if np.ptp(power[held]) > 1e-6 or last - first < 2:
             continue
         start, stop = time[first], time[last - 1]
-        amplitude = fundamental(time, volts, (start + stop) / 2, stop)
+        amplitude = fundamental(time, volts, (start + stop) / 2, stop, frequency)
         levels.append(power[first])
         outputs.append(10 * np.log10(amplitude ** 2 / 2 / 50 / 1e-3))
     if len(levels) < 3 or np.any(np.diff(levels) <= 0):
@@ -224,7 +255,7 @@ def pin_gain(folder, low, high):
     return float(np.min(np.diff(volts_out[inside]) / np.diff(volts_in[inside])))
 
 
-def judge(folder, vdd):
+def judge(root, folder, vdd):
     power, transfer_rise, transfer_off = transfer(folder)
     levels, rises = tone_readings(folder)
     tone = choose_tone(levels, rises, power, transfer_rise)
@@ -245,7 +276,7 @@ def judge(folder, vdd):
     done = before[0] < 0.2 * vdd and after[0] > 0.8 * vdd
     counted = int(ok.sum()) if wiring == 0 and gain > 0.5 and done else 0
     top = int(np.argmax(wanted))
-    swept, delivered = sweep(folder)
+    swept, delivered = sweep(folder, simulated_tone_hz(root))
     compressed_out, compressed_in = compression_point(swept, delivered)
     return {
         "codes_ok": counted,
@@ -279,7 +310,7 @@ def main():
     def measure():
         if len(sys.argv) < 2 or sys.argv[1] != "--judge-only":
             run_decks(Path.cwd(), folder)
-        return judge(folder, float(os.environ["SIGNOFF_VDD"]))
+        return judge(Path.cwd(), folder, float(os.environ["SIGNOFF_VDD"]))
 
     return run(measure)
 
