@@ -80,7 +80,7 @@ The test checks each state's gain through the detector at the chain output. It c
 
 1. Apply vdd, vcc and iref, and a 140 GHz tone source on rfin, with the tone off.
 2. Pulse rst_n low and release it with tck low. The sequencer holds an unknown step count until rst_n has fallen once.
-3. Set the code pins to 63, the reference code, and raise test_en with test_full low (quick test) or high (all 64 codes). The detector and the test buffer turn on, and until the first rising edge of tck the code pins still set the switches.
+3. Set the code pins to 0, the reference code, and raise test_en with test_full low (quick test) or high (all 64 codes). The detector and the test buffer turn on, and until the first rising edge of tck the code pins still set the switches.
 4. Wait for atest to settle into the tester's load and read it. This tone-off reading is the zero of every later reading.
 5. Set the tone. Turn it on at the first level of the table below and read atest after each level, raising the tone by one step while code 0 reads below -20 dBm at rfout. Keep the tone at the first level at which code 0 reads -20 dBm or more. The part fails if that reading is above -5 dBm, or if code 0 is still below -20 dBm at the last level.
 6. Give one rising edge of tck for each code. The first edge applies the first code of the sequence: in the quick test fine codes 0 and 15 under coarse states 0, 1, 2 and 3 (codes 0, 15, 16, 31, 32, 47, 48, 63), and in the full test codes 0 to 63 in order. Read atest before the next edge, after it has settled into the tester's load.
@@ -104,7 +104,7 @@ The test checks each state's gain through the detector at the chain output. It c
 
 The host must provide the tone at 140 GHz from a 50 ohm source, settable over these levels and held at the chosen level while the codes are stepped, and the tester must hold the part's detector transfer (atest's rise over the tone-off reading against the power at rfout), by which every reading, those of step 5 included, is turned into power at rfout. Code 0 then reads between -20 and -17 dBm at rfout. The quick codes span up to about 13 dB of gain, so the weakest reads no lower than about -33 dBm, inside the transfer that the tester holds (-36 to 0 dBm), and no code drives the last gain cell toward compression. The chain's gain moves by more than 45 dB from ss_hot to ff_cold, which the 18 levels cover.
 
-Each reading is judged by its difference from the tone-off reading. The tester's pin load (20 pF, 1 Mohm) is driven by an emitter follower, so atest needs microseconds to settle to a new level. The detector's own output settles within a tester cycle. The testmode bench runs the sequence at a 200 MHz tck, reads the detector over the second half of each 5 ns cycle, requires the two quarters of that window to agree within 0.25 dB, and waits 40 ns after test_en before the tone-off reading, because the detector's bias and the self-heating of its transistors (a thermal time constant of about 5 ns) take that long to settle. At each level of step 5 it reads the detector 0.9 to 1.3 ns after the tone comes on. It also prints the power at rfout of the quick code with the most gain beside the gain stage's output power at 1 dB compression, taken from a tone swept from -75 to +1 dBm in 4 dB steps into the stage alone with rfout loaded as in the chain.
+Each reading is judged by its difference from the tone-off reading. The tester's pin load (20 pF, 1 Mohm) is driven by an emitter follower, so atest needs microseconds to settle to a new level. The detector's own output settles within a tester cycle. The testmode bench runs the sequence at a 250 MHz tck, reads the detector over the last 1 ns of each 4 ns cycle, ending 100 ps before the next edge, and requires the two halves of that window to agree within 0.25 dB. It starts with test_en high and the detector biased from the operating point, as after a long wait in test mode, and takes the tone-off reading 3 to 4 ns into the run. At each level of step 5 it reads the detector 0.9 to 1.3 ns after the tone comes on. It also prints the power at rfout of the quick code with the most gain beside the gain stage's output power at 1 dB compression, taken from a tone swept from -75 dBm in 4 dB steps into the stage alone with rfout loaded as in the chain.
 
 Figures
 -------

@@ -186,10 +186,13 @@ def test_sweep_reads_each_level(tmp_path):
 def test_prewarped_tone_maps_onto_140_ghz(tmp_path):
     root = Path(__file__).resolve().parents[1]
     frequency = testmode.simulated_tone_hz(root)
+    assert 135e9 < frequency < testmode.TONE_HZ
+    (tmp_path / "benches/testmode").mkdir(parents=True)
+    (tmp_path / testmode.TONE_FREQUENCY_FILE).write_text(".param tone_step=0.25p\n")
     step = 0.25e-12
+    frequency = testmode.simulated_tone_hz(tmp_path)
     assert frequency == pytest.approx(139.44e9, rel=1e-4)
     assert np.tan(np.pi * frequency * step) / (np.pi * step) == pytest.approx(testmode.TONE_HZ, rel=1e-9)
-    (tmp_path / "benches/testmode").mkdir(parents=True)
     (tmp_path / testmode.TONE_FREQUENCY_FILE).write_text(".param tone_step=0.25n\n")
     with pytest.raises(MeasurementError):
         testmode.simulated_tone_hz(tmp_path)

@@ -1,4 +1,4 @@
-testmode compression: the gain stage from a 50 ohm source into rfout loaded as in the chain, tone stepped from -75 dBm in 4 dB steps, so the lowest level is linear even at ff_cold
+testmode compression: the gain stage from a 50 ohm source into rfout loaded as in the chain, tone stepped from -75 to -19 dBm in 4 dB steps, so the lowest level is linear even at ff_cold and the highest is past compression at ss_hot
 .include header.spice
 .include cells.spice
 .include spice/coil.spice
@@ -30,10 +30,7 @@ vpower power 0 pwl(0 {start}
 + {9 * dwell} {start + 8 * step} {9 * dwell + 10p} {start + 9 * step} {10 * dwell} {start + 9 * step} {10 * dwell + 10p} {start + 10 * step}
 + {11 * dwell} {start + 10 * step} {11 * dwell + 10p} {start + 11 * step} {12 * dwell} {start + 11 * step} {12 * dwell + 10p} {start + 12 * step}
 + {13 * dwell} {start + 12 * step} {13 * dwell + 10p} {start + 13 * step} {14 * dwell} {start + 13 * step} {14 * dwell + 10p} {start + 14 * step}
-+ {15 * dwell} {start + 14 * step} {15 * dwell + 10p} {start + 15 * step} {16 * dwell} {start + 15 * step} {16 * dwell + 10p} {start + 16 * step}
-+ {17 * dwell} {start + 16 * step} {17 * dwell + 10p} {start + 17 * step} {18 * dwell} {start + 17 * step} {18 * dwell + 10p} {start + 18 * step}
-+ {19 * dwell} {start + 18 * step} {19 * dwell + 10p} {start + 19 * step}
-+ {20 * dwell} {start + 19 * step})
++ {15 * dwell} {start + 14 * step})
 btone tone 0 v = 2 * sqrt(0.1 * pow(10, v(power) / 10)) * sin(2 * pi * tone_hz * time)
 rsource tone in 50
 
@@ -45,7 +42,7 @@ set num_threads=1
 save v(rfout) v(power)
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 20n 0 $&tone_step
+tran 0.1n 15n 0 $&tone_step
 wrdata compression.dat v(power) v(rfout)
 .endc
 .end
