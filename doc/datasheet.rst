@@ -67,7 +67,7 @@ Switch gates are driven from an internal 1.0 V rail (vgh), regulated from vdd, s
 
 .. include:: state_table.rst
 
-The mismatch spread is the standard deviation of each state's phase lag behind code 0 over the fine bench's 30 mismatch samples at tt. The table and the plots below are made by python/phase_shifter/datasheet.py (`make datasheet RUN=...`) from the chain bench at tt and the 30 fine samples at tt of the clean-clone run of commit a5faec5, on the schematic leaves with the extracted line core. The phase lag grows by about 6.5 degrees a fine step, code[4] adds about 95 degrees and code[5] about 180 degrees.
+The mismatch spread is the standard deviation of each state's phase lag behind code 0 over the fine bench's 30 mismatch samples at tt. The table and the plots below are made by python/phase_shifter/datasheet.py (`make datasheet RUN=...`) from the chain bench at tt and the 30 fine samples at tt of the clean-clone run of commit 8e6e0c7, on the schematic leaves with the extracted line core. The phase lag grows by about 6.5 degrees a fine step, code[4] adds about 95 degrees and code[5] about 180 degrees.
 
 .. image:: plots/states.png
 
@@ -102,14 +102,14 @@ The test checks each state's gain through the detector at the chain output. It c
    * - stop at
      - code 0 at -20 dBm or more at rfout
 
-The host must provide the tone at 140 GHz from a 50 ohm source, settable over these levels and held at the chosen level while the codes are stepped, and the tester must hold the part's detector transfer (atest's rise over the tone-off reading against the power at rfout), by which every reading, those of step 5 included, is turned into power at rfout. Code 0 then reads between -20 and -17 dBm at rfout. The quick codes span up to about 13 dB of gain, so the weakest reads no lower than about -33 dBm, inside the transfer that the tester holds (-36 to 0 dBm), and no code drives the last gain cell toward compression. The chain's gain moves by more than 45 dB from ss_hot to ff_cold, which the 18 levels cover.
+The host must provide the tone at 140 GHz from a 50 ohm source, settable over these levels and held at the chosen level while the codes are stepped, and the tester must hold the part's detector transfer (atest's rise over the tone-off reading against the power at rfout), by which every reading, those of step 5 included, is turned into power at rfout. Code 0 then reads between -20 and -17 dBm at rfout. The quick codes span up to about 13 dB of gain, so the weakest reads no lower than about -33 dBm, inside the transfer that the tester holds (-36 to 0 dBm), and the code with the most gain reads at least 5.3 dB below the gain stage's output 1 dB compression point (testmode bench of the clean-clone run of commit 8e6e0c7, at ss_hot). The chain's gain moves by more than 45 dB from ss_hot to ff_cold, which the 18 levels cover.
 
 Each reading is judged by its difference from the tone-off reading. The tester's pin load (20 pF, 1 Mohm) is driven by an emitter follower, so atest needs microseconds to settle to a new level. The detector's own output settles within a tester cycle. The testmode bench runs the sequence at a 250 MHz tck, reads the detector over the last 1 ns of each 4 ns cycle, ending 100 ps before the next edge, and requires the two halves of that window to agree within 0.25 dB. It starts with test_en high and the detector biased from the operating point, as after a long wait in test mode, and takes the tone-off reading 3 to 4 ns into the run. At each level of step 5 it reads the detector 0.9 to 1.3 ns after the tone comes on. It also prints the power at rfout of the quick code with the most gain beside the gain stage's output power at 1 dB compression, taken from a tone swept from -75 dBm in 4 dB steps into the stage alone with rfout loaded as in the chain.
 
 Figures
 -------
 
-The figures below were taken on the schematic leaves with the extracted line core. The chain rows come from single chain-bench runs of commit fef0403 at the four corners, the mismatch rows from the clean-clone run of commit a5faec5, and the other rows name the single-bench runs that gave them; rows with no run of the present design are marked so. Limits are those of the specification.
+Every figure below comes from the clean-clone `.ci/run` of commit 8e6e0c7, taken on the schematic leaves with the extracted line core (rfmode=1 on every switch). None comes from the model, which is not built yet. Limits are those of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -119,137 +119,133 @@ The figures below were taken on the schematic leaves with the extracted line cor
      - tt
      - Worst
      - Where
-     - Source
+     - Status
    * - fine_range
      - at least 90 deg
      - 97.6
      - 91.4
      - ss_hot
-     - chain, fef0403, extracted core: met
+     - met
    * - fine_step_max
      - at most 12 deg
      - 7.92
      - 8.79
      - ss_cold
-     - chain, fef0403, extracted core: met
+     - met
    * - fine_step_min
      - at least 0 deg
      - 2.75
      - 2.57
      - ss_hot
-     - chain, fef0403, extracted core: met
+     - met
    * - fine_step_max_mismatch
      - at most 12 deg
-     - 7.82 to 8.58
-     - 8.58
-     - tt
-     - fine, 30 samples at tt of the clean-clone run of a5faec5, extracted core: met at tt; the other corners had not finished
+     - 7.68 to 8.30
+     - 9.17
+     - ss_cold, sample 11
+     - met in all 120 samples
    * - fine_step_min_mismatch
      - at least 0 deg
-     - 1.86 to 2.84
-     - 1.86
-     - tt
-     - the same 30 samples: met at tt
+     - 2.48 to 2.82
+     - 2.37
+     - ss_cold, sample 24
+     - met in all 120 samples
    * - s21_worst
      - at least -10 dB
      - +9.81
-     - -11.2
+     - -11.15
      - ss_hot
-     - chain, fef0403: missed, pending
+     - missed, pending (-1.25 at ss_cold, +25.5 at ff_cold)
    * - s11_worst
      - at most -8 dB
-     - -12.2
-     - -9.61
+     - -12.1
+     - -9.60
      - ff_cold
-     - chain, fef0403: met
+     - met
    * - s22_worst
      - at most -8 dB
      - -11.7
      - -9.62
      - ff_cold
-     - chain, fef0403: met
+     - met
    * - turn_typical, turn_corners
      - at most 12 deg
      - 7.92
      - 8.79
      - ss_cold
-     - chain, fef0403: met
+     - met
    * - supply_phase
      - at most 1.5 deg
-     -  
-     - 0.70
+     - 0.19
+     - 0.71
      - ss_hot
-     - supply at ss_hot and ss_cold (0.52) on commit cfd7055, whose stage came before the last one; not run on fef0403
+     - met
    * - supply_gain
      - at most 0.3 dB
-     -  
+     - 0.031
      - 0.061
      - ss_hot
-     - supply at ss_hot and ss_cold (0.046) on commit cfd7055; not run on fef0403
+     - met
    * - detector_slope
      - at least 2 mV/dB
-     -  
+     - 5.46
      - 2.73
      - ss_hot
-     - detector at ss_hot, commit a5faec5 (the corner that sets the slope): met
+     - met
    * - power
      - at most 16 mW
-     - 14.94
-     -  
+     - 14.97
+     -
      - tt
-     - power on the stage of fef0403, run on its own branch before the merge: met
+     - met
    * - gain_stage_stability
      - at least 1
      - 1.066
      - 1.063
      - ff_cold
-     - gain_stage at the four corners on the stage of fef0403 (1.071 at ss_hot, 1.072 at ss_cold), run on its own branch before the merge: met
+     - met
    * - gate_rail_stability
      - at least 45 deg
      - 53.5
      - 47.3
      - ff_cold
-     - gate_rail, commit 5d6fe77: met
-   * - turn and fine rows at the crossings
-     -  
-     -  
-     -  
-     -  
-     - doc/crossings.rst
+     - met
    * - test_mode
      - at least 8
-     -  
-     -  
-     -  
-     - no run of the present bench at every corner yet, pending
+     - 8
+     - 8
+     - every corner
+     - met; reading errors at most 0.20, 0.69, 0.51 and 0.23 dB at tt, ss_hot, ss_cold and ff_cold
    * - model_agreement
      - at most 3 deg
-     -  
-     -  
-     -  
-     - not measured: no model yet
+     -
+     -
+     -
+     - not measured: no model yet, pending
    * - logic_bench, flow_setup, flow_hold, flow_violations
-     -  
+     -
      - 0, 4.62 ns, 0.125 ns, 0
-     -  
-     - tt
-     - whole run of 0b22b90; the sequencer has not changed
+     -
+     -
+     - met
    * - gain_spread (stretch)
      - at most 5 dB
      - 10.4
      - 12.8
      - ss_cold
-     - chain, fef0403: missed
+     - missed
    * - fine_range_band (stretch)
      - at least 90 deg
      - 88.9
      - 83.9
      - ss_hot
-     - chain, fef0403: missed
+     - missed
+
+The project's own rows in the same run: gate_rail_startup (vgh at least 0.991 V, at ss_cold, 3 us after a 200 ns vdd ramp), regulator_stability (65.4 deg at ff_cold to 91.4 deg at ss_hot) and gain_rail_startup (the gain stage's rail within 0.3 uV of its operating point after 200 ns and 1 ms vcc ramps at every corner).
 
 Area
 ----
 
-The line core (16 units between dummies in four banks at a 60 um pitch, their gate and bias resistors and the four drivers) is drawn, and it takes 11,504 um2 (signoff's line_core.area_um2 from `signoff run signoff/line_core.toml` on the extracted layout of commit cfd7055). The coils, the coarse bits, the gain stage, the detector, the test buffer, the gate rail and the sequencer are not drawn, and no estimate of their area is given yet.
+The line core (16 units between dummies in four banks at a 60 um pitch, their gate and bias resistors and the four drivers) is drawn, and it takes 11,504 um2 (signoff's line_core.area_um2 from `signoff run signoff/line_core.toml` in the clean-clone run of commit 8e6e0c7). The coils, the coarse bits, the gain stage, the detector, the test buffer, the gate rail and the sequencer are not drawn, and no estimate of their area is given yet.
 
 .. image:: plots/line_core_layout.png

@@ -15,33 +15,32 @@ Every block is at transistor level on the kit's devices. Coils and line sections
 
 ## Results
 
-The figures below were taken on the schematic leaves with the extracted line core (rfmode=1 on every switch). No model is built yet, so none comes from the model. The chain rows come from single chain-bench runs of commit fef0403 at the four corners, and the mismatch rows from the clean-clone `.ci/run` of commit a5faec5, whose gain stage had 2 dB less gain at ss_hot but the same line. That run had not finished its other benches when these lines were written, so the other rows name the single-bench runs (`signoff sim signoff/phase_shifter.toml BENCH --corner C`) that gave them, and rows with no run of the present design are marked so. Rows that are not met, and parts not built, stand in signoff/pending with their reasons.
+Every figure below comes from the clean-clone `.ci/run` of commit 8e6e0c7 (8 cores, 70 minutes, crossings SIGNOFF OPEN, line_core SIGNOFF PASS, phase_shifter SIGNOFF OPEN). They were taken on the schematic leaves with the extracted line core (rfmode=1 on every switch), which signoff reports as "on the schematic" because the other leaves are not drawn. No model is built yet, so none comes from the model. Rows that are not met, and parts not built, stand in signoff/pending with their reasons.
 
-| Row | Limit | tt | Worst | Where | Source |
+| Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| fine_range | at least 90 deg | 97.6 | 91.4 | ss_hot | chain, fef0403, extracted core: met |
-| fine_step_max | at most 12 deg | 7.92 | 8.79 | ss_cold | chain, fef0403, extracted core: met |
-| fine_step_min | at least 0 deg | 2.75 | 2.57 | ss_hot | chain, fef0403, extracted core: met |
-| fine_step_max_mismatch | at most 12 deg | 7.82 to 8.58 | 8.58 | tt | fine, 30 samples at tt of the clean-clone run of a5faec5, extracted core: met at tt; the other corners had not finished |
-| fine_step_min_mismatch | at least 0 deg | 1.86 to 2.84 | 1.86 | tt | the same 30 samples: met at tt |
-| s21_worst | at least -10 dB | +9.81 | -11.2 | ss_hot | chain, fef0403: missed, pending |
-| s11_worst | at most -8 dB | -12.2 | -9.61 | ff_cold | chain, fef0403: met |
-| s22_worst | at most -8 dB | -11.7 | -9.62 | ff_cold | chain, fef0403: met |
-| turn_typical, turn_corners | at most 12 deg | 7.92 | 8.79 | ss_cold | chain, fef0403: met |
-| supply_phase | at most 1.5 deg | | 0.70 | ss_hot | supply at ss_hot and ss_cold (0.52) on commit cfd7055, whose stage came before the last one; not run on fef0403 |
-| supply_gain | at most 0.3 dB | | 0.061 | ss_hot | supply at ss_hot and ss_cold (0.046) on commit cfd7055; not run on fef0403 |
-| detector_slope | at least 2 mV/dB | | 2.73 | ss_hot | detector at ss_hot, commit a5faec5 (the corner that sets the slope): met |
-| power | at most 16 mW | 14.94 | | tt | power on the stage of fef0403, run on its own branch before the merge: met |
-| gain_stage_stability | at least 1 | 1.066 | 1.063 | ff_cold | gain_stage at the four corners on the stage of fef0403 (1.071 at ss_hot, 1.072 at ss_cold), run on its own branch before the merge: met |
-| gate_rail_stability | at least 45 deg | 53.5 | 47.3 | ff_cold | gate_rail, commit 5d6fe77: met |
-| turn and fine rows at the crossings | | | | | doc/crossings.rst |
-| test_mode | at least 8 | | | | no run of the present bench at every corner yet, pending |
-| model_agreement | at most 3 deg | | | | not measured: no model yet |
-| logic_bench, flow_setup, flow_hold, flow_violations | | 0, 4.62 ns, 0.125 ns, 0 | | tt | whole run of 0b22b90; the sequencer has not changed |
-| gain_spread (stretch) | at most 5 dB | 10.4 | 12.8 | ss_cold | chain, fef0403: missed |
-| fine_range_band (stretch) | at least 90 deg | 88.9 | 83.9 | ss_hot | chain, fef0403: missed |
+| fine_range | at least 90 deg | 97.6 | 91.4 | ss_hot | met |
+| fine_step_max | at most 12 deg | 7.92 | 8.79 | ss_cold | met |
+| fine_step_min | at least 0 deg | 2.75 | 2.57 | ss_hot | met |
+| fine_step_max_mismatch | at most 12 deg | 7.68 to 8.30 | 9.17 | ss_cold, sample 11 | met in all 120 samples |
+| fine_step_min_mismatch | at least 0 deg | 2.48 to 2.82 | 2.37 | ss_cold, sample 24 | met in all 120 samples |
+| s21_worst | at least -10 dB | +9.81 | -11.15 | ss_hot | missed, pending (-1.25 at ss_cold, +25.5 at ff_cold) |
+| s11_worst | at most -8 dB | -12.1 | -9.60 | ff_cold | met |
+| s22_worst | at most -8 dB | -11.7 | -9.62 | ff_cold | met |
+| turn_typical, turn_corners | at most 12 deg | 7.92 | 8.79 | ss_cold | met |
+| supply_phase | at most 1.5 deg | 0.19 | 0.71 | ss_hot | met |
+| supply_gain | at most 0.3 dB | 0.031 | 0.061 | ss_hot | met |
+| detector_slope | at least 2 mV/dB | 5.46 | 2.73 | ss_hot | met |
+| power | at most 16 mW | 14.97 | | tt | met |
+| gain_stage_stability | at least 1 | 1.066 | 1.063 | ff_cold | met |
+| gate_rail_stability | at least 45 deg | 53.5 | 47.3 | ff_cold | met |
+| test_mode | at least 8 | 8 | 8 | every corner | met; reading errors at most 0.20, 0.69, 0.51 and 0.23 dB at tt, ss_hot, ss_cold and ff_cold |
+| model_agreement | at most 3 deg | | | | not measured: no model yet, pending |
+| logic_bench, flow_setup, flow_hold, flow_violations | | 0, 4.62 ns, 0.125 ns, 0 | | | met |
+| gain_spread (stretch) | at most 5 dB | 10.4 | 12.8 | ss_cold | missed |
+| fine_range_band (stretch) | at least 90 deg | 88.9 | 83.9 | ss_hot | missed |
 
-The project's own rows beside the locked ones are gate_rail_startup (vgh 1.008 V at tt 3 us after a 200 ns vdd ramp, commit 5d6fe77) and regulator_stability (73.1 deg at tt, 91.4 at ss_hot, 78.7 at ss_cold and 65.4 at ff_cold on the stage of fef0403, run on its own branch). The drawn core passes DRC and LVS and meets its bank ratio row (`signoff run signoff/line_core.toml`, SIGNOFF PASS in the run of a5faec5), and takes 11,504 um2.
+The project's own rows beside the locked ones, in the same run, are gate_rail_startup (vgh at least 0.991 V, at ss_cold, 3 us after a 200 ns vdd ramp), regulator_stability (65.4 deg at ff_cold to 91.4 at ss_hot) and gain_rail_startup (the gain stage's rail within 0.3 uV of its operating point after 200 ns and 1 ms vcc ramps at every corner). In the quick test the tone steps chose -39, -18, -30 and -51 dBm at tt, ss_hot, ss_cold and ff_cold, and the code with the most gain read at least 5.3 dB below the gain stage's output 1 dB compression point. The drawn core passes DRC and LVS and meets its bank ratio row, and takes 11,504 um2. The crossings configuration runs the chain at three crossings of the corners, where the fine range (76.9 to 86.6 deg) and the turn gap (15.3 deg at ss_hot_pbcs) stay pending (doc/crossings.rst).
 
 ## Set-up
 
