@@ -36,9 +36,8 @@ rtest test_off det_en 1k
 ctester atest 0 20p
 rtester atest 0 1meg
 
-* the chain's operating point needs gmin stepping from a cold start in every state, so the first direct
-* attempt is skipped: a quarter less time a state, with the same S-parameters to 1e-6
-.option noopiter
+* the start of each state's operating point
+.include chain_start.spice
 
 .control
 set num_threads=1
@@ -46,6 +45,16 @@ set wr_singlescale
 set wr_vecnames
 set appendwrite
 let vlogic = @vsupply[dc]
+* the first state's operating point, by gmin stepping, sets the start of every later one (the nodesets included
+* above); at 85 C Newton's first attempt fails even from there, in the disabled detector and test buffer, and its
+* fall-back on gmin stepping with the nodesets in place takes twice as long, so there every state skips that attempt
+op
+if @rtester[temp] lt 60
+  source benches/chain_start.ngs
+else
+  option noopiter
+end
+setplot const
 let code = 0
 while code < 64
   let level = (code - 2 * floor(code / 2)) * vlogic

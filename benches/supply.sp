@@ -36,9 +36,8 @@ rtest test_off det_en 1k
 ctester atest 0 20p
 rtester atest 0 1meg
 
-* the chain's operating point needs gmin stepping from a cold start in every state, so the first direct
-* attempt is skipped: a quarter less time a state, with the same S-parameters to 1e-6
-.option noopiter
+* the start of each state's operating point
+.include chain_start.spice
 
 .control
 set num_threads=1
@@ -60,6 +59,19 @@ let run = 0
 while run < 3
   let vlogic = vdd_nominal + (run eq 1) * vdd_step
   let vhbt = vcc_nominal + (run eq 2) * vcc_step
+  alter vsupply dc = $&vlogic
+  alter vsupply_hbt dc = $&vhbt
+  * the first state's operating point, by gmin stepping, sets the start of every later one (the nodesets included
+  * above); at 85 C Newton's first attempt fails even from there, in the disabled detector and test buffer, and its
+  * fall-back on gmin stepping with the nodesets in place takes twice as long, so there every state skips that attempt
+  op
+  if @rtester[temp] lt 60
+    source benches/chain_start.ngs
+  else
+    option noopiter
+  end
+  setplot const
+  * reset restores the deck's supplies
   alter vsupply dc = $&vlogic
   alter vsupply_hbt dc = $&vhbt
   let code = 0

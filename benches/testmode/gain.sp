@@ -6,6 +6,7 @@ testmode gain: S21 at 140 GHz of the eight quick-test codes
 .include spice/gain_stage.spice
 .include spice/rf_chain.spice
 .include benches/host_ref.spice
+.include benches/chain_start.spice
 
 xhost iref 0 host_ref
 vsupply vdd 0 dc {vdd}
@@ -36,6 +37,16 @@ set wr_singlescale
 set wr_vecnames
 set appendwrite
 let vlogic = @vsupply[dc]
+* the first state's operating point, by gmin stepping, sets the start of every later one (the nodesets included
+* above); at 85 C Newton's first attempt fails even from there, in the disabled detector and test buffer, and its
+* fall-back on gmin stepping with the nodesets in place takes twice as long, so there every state skips that attempt
+op
+if @rtester[temp] lt 60
+  source benches/chain_start.ngs
+else
+  option noopiter
+end
+setplot const
 let step = 0
 while step < 8
   let level = (step - 2 * floor(step / 2)) * vlogic
