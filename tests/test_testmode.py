@@ -86,19 +86,41 @@ def transfer_curve():
     return power, square_law(power) - 1.1
 
 
-def test_tone_steps_up_until_the_reference_reads_in_range():
+def host_choice(levels, readings, power, rise):
+    """The level that the host picks, stepping up from the first planned level."""
+    low = np.exp(np.interp(testmode.DETECTOR_RANGE_DBM[0], power, np.log(rise)))
+    return levels[np.nonzero(readings >= low)[0][0]]
+
+
+def test_tone_runs_find_the_hosts_level_from_any_start():
     power, rise = transfer_curve()
     levels = testmode.tone_levels()
     assert levels[0] == testmode.TONE_START_DBM and np.all(np.diff(levels) == testmode.TONE_STEP_DB)
     # a chain of -7.2 dB: -22.2 dBm at the -15 dBm step is still below the range, -19.2 dBm at -12 dBm is in it
     readings = square_law(levels - 7.2) - 1.1
+    assert host_choice(levels, readings, power, rise) == -12.0
     chosen = int(np.nonzero(levels == -12.0)[0][0])
-    for count in range(1, chosen + 1):
-        assert testmode.choose_tone(levels[:count], readings[:count], power, rise) is None
-    assert testmode.choose_tone(levels[:chosen + 1], readings[:chosen + 1], power, rise) == pytest.approx(-12.0)
-    # a gain 7.2 dB higher stops two steps earlier, and one 2 dB lower steps on
-    assert testmode.choose_tone(levels[:chosen - 1], square_law(levels[:chosen - 1]) - 1.1, power, rise) == pytest.approx(-18.0)
-    assert testmode.choose_tone(levels[:chosen - 1], square_law(levels[:chosen - 1] - 2) - 1.1, power, rise) is None
+    for start in range(len(levels)):
+        run = [start]
+        while True:
+            done = sorted(run)
+            tone, following = testmode.choose_tone(levels[done], readings[done], power, rise)
+            if tone is not None:
+                break
+            assert following not in levels[done]
+            run.append(int(np.nonzero(levels == following)[0][0]))
+        assert tone == pytest.approx(-12.0)
+        assert min(run) == min(start, chosen - 1) and len(run) == (chosen - start + 1 if start < chosen else start - chosen + 2)
+    # the first planned level in range needs no run below it
+    assert testmode.choose_tone(levels[:2], square_law(levels[:2] + 40) - 1.1, power, rise) == (levels[0], None)
+
+
+def test_tone_runs_in_any_order():
+    power, rise = transfer_curve()
+    levels = testmode.tone_levels()
+    readings = square_law(levels - 7.2) - 1.1
+    picked = [15, 13, 14, 12]
+    assert testmode.choose_tone(levels[picked], readings[picked], power, rise) == (-12.0, None)
 
 
 def test_tone_steps_fail_outside_their_plan():
@@ -106,25 +128,35 @@ def test_tone_steps_fail_outside_their_plan():
     levels = testmode.tone_levels()
     with pytest.raises(MeasurementError, match="above"):
         testmode.choose_tone(levels[:1], square_law([levels[0] + 50]) - 1.1, power, rise)
-    with pytest.raises(MeasurementError, match="below"):
-        testmode.choose_tone(levels, square_law(levels - 30) - 1.1, power, rise)
-    with pytest.raises(MeasurementError, match="run on"):
-        testmode.choose_tone(levels[:15], square_law(levels[:15]) - 1.1, power, rise)
-    with pytest.raises(MeasurementError, match="planned"):
-        testmode.choose_tone(levels[1:3], square_law(levels[1:3]) - 1.1, power, rise)
-    with pytest.raises(MeasurementError, match="planned"):
+    with pytest.raises(MeasurementError, match="below the detector's range up to"):
+        testmode.choose_tone(levels[-2:], square_law(levels[-2:] - 60) - 1.1, power, rise)
+    with pytest.raises(MeasurementError, match="higher level"):
+        testmode.choose_tone(levels[3:5], square_law(levels[3:5] + [40, 0]) - 1.1, power, rise)
+    with pytest.raises(MeasurementError, match="neighbouring"):
+        testmode.choose_tone(levels[[1, 3]], square_law(levels[[1, 3]]) - 1.1, power, rise)
+    with pytest.raises(MeasurementError, match="neighbouring"):
+        testmode.choose_tone(levels[:2] + 1.0, square_law(levels[:2]) - 1.1, power, rise)
+    with pytest.raises(MeasurementError, match="neighbouring"):
         testmode.choose_tone(np.array([]), np.array([]), power, rise)
 
 
-def test_tone_readings_take_each_appended_run(tmp_path):
-    text = ""
+def test_first_step_is_one_below_the_predicted_level(monkeypatch, tmp_path):
+    levels = testmode.tone_levels()
+    for gain, first in ((-7.2, int(np.nonzero(levels == -15.0)[0][0])), (40.0, 0), (-80.0, len(levels) - 2)):
+        monkeypatch.setattr(testmode, "predicted_dbm", lambda folder, tone, gain=gain: tone + np.full(8, gain))
+        assert testmode.first_step(tmp_path) == first
+
+
+def test_tone_readings_take_each_run_folder(tmp_path):
+    with pytest.raises(MeasurementError, match="no tone run"):
+        testmode.tone_readings(tmp_path)
     for level, reading in ((-42.0, 1.1002), (-39.0, 1.1004)):
-        text += "tone_dbm reading early tone_off\n" + f"{level:.6e} {reading:.6e} {reading:.6e} 1.1\n"
-    (tmp_path / "tone.dat").write_text(text)
+        run = tmp_path / f"tone_{level:+.0f}dBm"
+        run.mkdir()
+        (run / "tone.dat").write_text("tone_dbm reading early tone_off\n" + f"{level:.6e} {reading:.6e} {reading:.6e} 1.1\n")
     levels, rises = testmode.tone_readings(tmp_path)
-    assert list(levels) == [-42.0, -39.0]
-    assert rises == pytest.approx([2e-4, 4e-4])
-    (tmp_path / "tone.dat").write_text("tone_dbm reading early\n-42 1.1 1.1\n")
+    assert sorted(zip(levels, rises)) == [(-42.0, pytest.approx(2e-4)), (-39.0, pytest.approx(4e-4))]
+    (tmp_path / "tone_-39dBm" / "tone.dat").write_text("tone_dbm reading early\n-39 1.1 1.1\n")
     with pytest.raises(MeasurementError):
         testmode.tone_readings(tmp_path)
 
@@ -196,3 +228,42 @@ def test_prewarped_tone_maps_onto_140_ghz(tmp_path):
     (tmp_path / testmode.TONE_FREQUENCY_FILE).write_text(".param tone_step=0.25n\n")
     with pytest.raises(MeasurementError):
         testmode.simulated_tone_hz(tmp_path)
+
+
+def write_part(folder, index, steps, done_before=0.0, done_after=0.0, tone=-30.0, off=1.1):
+    part = folder / f"sequence_{index}"
+    part.mkdir(exist_ok=True)
+    names = ["step", "reading", "early", "tone_off", "done_before", "done_after", "tone_dbm"]
+    write_table(part / "sequence.dat", names,
+                [(step, 1.2 + 0.01 * step, 1.2 + 0.01 * step, off, done_before, done_after, tone) for step in steps])
+
+
+def test_sequence_parts_join_in_step_order(tmp_path):
+    write_part(tmp_path, 2, [4, 5, 6, 7], done_before=0.01, done_after=1.2, off=1.101)
+    write_part(tmp_path, 1, [0, 1, 2, 3], done_before=0.02, done_after=0.03)
+    late, early, off, tone, before, after = testmode.sequence_readings(tmp_path)
+    assert late == pytest.approx(1.2 + 0.01 * np.arange(8))
+    assert off == pytest.approx([1.1] * 4 + [1.101] * 4)
+    assert list(tone) == [-30.0] * 8
+    # test_done is judged in the part that holds the last code
+    assert (before, after) == (pytest.approx(0.01), pytest.approx(1.2))
+
+
+def test_sequence_parts_must_cover_each_step_once(tmp_path):
+    write_part(tmp_path, 1, [0, 1, 2, 3])
+    write_part(tmp_path, 2, [3, 4, 5, 6])
+    with pytest.raises(MeasurementError, match="once each"):
+        testmode.sequence_readings(tmp_path)
+    (tmp_path / "sequence_2" / "sequence.dat").unlink()
+    with pytest.raises(MeasurementError):
+        testmode.sequence_readings(tmp_path)
+
+
+def test_sequence_folders_link_the_runs_inputs(tmp_path):
+    parts = testmode.sequence_folders(tmp_path)
+    assert [part.name for part in parts] == ["sequence_1", "sequence_2"]
+    for part, (skipped, reads) in zip(parts, testmode.SEQUENCE_PARTS):
+        assert (part / "sequence_part.spice").read_text() == f".param skipped={skipped} reads={reads}\n"
+        for name in testmode.PART_LINKS:
+            assert (part / name).is_symlink() and (part / name).resolve() == (tmp_path / name).resolve()
+    assert sum(reads for _, reads in testmode.SEQUENCE_PARTS) == len(testmode.QUICK_CODES)

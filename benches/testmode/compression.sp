@@ -35,7 +35,9 @@ btone tone 0 v = 2 * sqrt(0.1 * pow(10, v(power) / 10)) * sin(2 * pi * tone_hz *
 rsource tone in 50
 
 * the integration of the transfer deck
-.option reltol=1e-3 method=trap trtol=1
+* KLU takes about a quarter less time a step here than the default sparse solver, with the same readings; the
+* operating-point decks keep the default, under which gmin stepping needs a quarter of the iterations
+.option reltol=1e-3 method=trap trtol=1 klu
 
 .control
 set num_threads=1

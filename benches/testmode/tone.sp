@@ -35,7 +35,9 @@ venvelope envelope 0 pwl(0 0 0.5n 0 0.55n 1)
 btone tone 0 v = v(envelope) * 2 * sqrt(0.1 * pow(10, tone_dbm / 10)) * sin(2 * pi * tone_hz * time)
 rsource tone rfin 50
 
-.option reltol=1e-3 method=trap trtol=1
+* KLU takes about a quarter less time a step here than the default sparse solver, with the same readings; the
+* operating-point decks keep the default, under which gmin stepping needs a quarter of the iterations
+.option reltol=1e-3 method=trap trtol=1 klu
 
 .control
 set num_threads=1

@@ -25,7 +25,9 @@ rload rfout 0 50
 
 * the same integration as the sequence deck, where ngspice holds trtol at 1 beside its XSPICE devices,
 * so that both decks rectify the tone alike
-.option reltol=1e-3 method=trap trtol=1
+* KLU takes about a quarter less time a step here than the default sparse solver, with the same readings; the
+* operating-point decks keep the default, under which gmin stepping needs a quarter of the iterations
+.option reltol=1e-3 method=trap trtol=1 klu
 
 .control
 set num_threads=1

@@ -22,9 +22,8 @@ from .wrdata import MeasurementError, need, read_blocks
 QUICK_CODES = [0, 15, 16, 31, 32, 47, 48, 63]
 TOLERANCE_DB = 1.0
 SETTLED_DB = 0.25
-SERIAL_DECKS = ("gain", "transfer", "pin")
-SIDE_DECKS = ("onehot", "compression")
-DECKS = SERIAL_DECKS + SIDE_DECKS
+SIDE_DECKS = ("transfer", "pin", "onehot", "compression")
+DECKS = ("gain",) + SIDE_DECKS
 
 # tone setting: code 0 has about the most gain of the quick codes, so the tone that puts it at the foot
 # of the detector's range keeps every code well below the gain stage's compression
@@ -33,6 +32,12 @@ TONE_START_DBM = -54.0
 TONE_STEP_DB = 3.0
 TONE_STEPS = 18
 DETECTOR_RANGE_DBM = (-20.0, -5.0)
+
+# the sequence in two parts side by side, each from reset: (codes that the sequencer steps past on fast tck edges before
+# the tone comes on, codes read); a part that skips codes applies the last skipped one on the tester clock with the tone
+# on before its first read, as in one whole run
+SEQUENCE_PARTS = ((0, 4), (3, 4))
+PART_LINKS = ("header.spice", "cells.spice", "phase_shifter.spice", "tone_level.spice", "sequencer.vvp")
 
 TONE_HZ = 140e9
 TONE_FREQUENCY_FILE = "benches/testmode/tone_frequency.spice"
@@ -62,10 +67,32 @@ def set_tone(folder, level):
     (folder / "tone_level.spice").write_text(f".param tone_dbm={level:.6g}\n")
 
 
-def run_decks(root, folder):
-    """Run each deck in the run folder, then step the tone and run the sequence at it.
+def run_tones(root, folder, levels):
+    """Run the tone deck at each level side by side, each in a folder of its own."""
+    started = []
+    try:
+        for level in levels:
+            part = folder / f"tone_{level:+.0f}dBm"
+            shutil.rmtree(part, ignore_errors=True)
+            part.mkdir()
+            for name in ("header.spice", "cells.spice"):
+                (part / name).symlink_to(Path("..") / name)
+            set_tone(part, level)
+            started.append((part, start_deck(root, part, "tone")))
+        for part, process in started:
+            finish_deck(part, "tone", process)
+    except BaseException:
+        for _, process in started:
+            process.kill()
+        raise
 
-    The one-hot and compression decks need nothing of the others, so they run beside the tone steps and the sequence.
+
+def run_decks(root, folder):
+    """Run each deck in the run folder, then set the tone and run the two parts of the sequence at it side by side.
+
+    Only the tone's first levels need the gain deck, so the other decks run beside the tone steps and the sequence, and
+    the first two tone levels, one below the first that the chain's gain puts in the detector's range and that one, run
+    side by side.
     """
     for given, name in ((os.environ["SIGNOFF_HEADER"], "header.spice"), (os.environ["SIGNOFF_NETLIST"], "cells.spice")):
         if Path(given).resolve() != (folder / name).resolve():
@@ -75,28 +102,68 @@ def run_decks(root, folder):
     (folder / "sequencer.vvp").symlink_to(root / "build/rtl/sequencer.vvp")
     top = (root / "spice/phase_shifter.spice").read_text()
     (folder / "phase_shifter.spice").write_text(top.replace("$ROOT/build/rtl/sequencer.vvp", "./sequencer.vvp"))
-    for name in (*DECKS, "tone", "sequence"):
+    for name in DECKS:
         (folder / f"{name}.dat").unlink(missing_ok=True)
-    for name in SERIAL_DECKS:
-        run_deck(root, folder, name)
+    for old in folder.glob("tone_*dBm"):
+        shutil.rmtree(old)
+    run_deck(root, folder, "gain")
     beside = {name: start_deck(root, folder, name) for name in SIDE_DECKS}
     try:
+        first = first_step(folder)
+        run_tones(root, folder, tone_levels()[first:first + 2])
+        finish_deck(folder, "transfer", beside.pop("transfer"))
         power, transfer_rise, _ = transfer(folder)
-        chosen = None
-        for level in tone_levels():
-            set_tone(folder, level)
-            run_deck(root, folder, "tone")
-            chosen = choose_tone(*tone_readings(folder), power, transfer_rise)
-            if chosen is not None:
-                break
+        chosen, level = choose_tone(*tone_readings(folder), power, transfer_rise)
+        while chosen is None:
+            run_tones(root, folder, [level])
+            chosen, level = choose_tone(*tone_readings(folder), power, transfer_rise)
         set_tone(folder, chosen)
-        run_deck(root, folder, "sequence")
+        beside |= {part: start_deck(root, part, "sequence") for part in sequence_folders(folder)}
     except BaseException:
         for process in beside.values():
             process.kill()
         raise
-    for name, process in beside.items():
-        finish_deck(folder, name, process)
+    try:
+        for name, process in beside.items():
+            if isinstance(name, Path):
+                finish_deck(name, "sequence", process)
+            else:
+                finish_deck(folder, name, process)
+    except BaseException:
+        for process in beside.values():
+            process.kill()
+        raise
+
+
+def sequence_folders(folder):
+    """A folder for each part of the sequence, holding its sequence_part.spice and links to the run's inputs."""
+    parts = []
+    for index, (skipped, reads) in enumerate(SEQUENCE_PARTS, 1):
+        part = folder / f"sequence_{index}"
+        shutil.rmtree(part, ignore_errors=True)
+        part.mkdir()
+        for name in PART_LINKS:
+            (part / name).symlink_to(Path("..") / name)
+        (part / "sequence_part.spice").write_text(f".param skipped={skipped} reads={reads}\n")
+        parts.append(part)
+    return parts
+
+
+def sequence_readings(folder):
+    """(reading, early half, tone-off level, tone level) of the eight codes in sequence order, and whether test_done
+    was low before the last code's edge and high after it, from the parts of the sequence."""
+    rows = []
+    for index in range(1, len(SEQUENCE_PARTS) + 1):
+        where = f"sequence_{index}/sequence.dat"
+        table = one_table(folder / where)
+        columns = need(table, "step", "reading", "early", "tone_off", "done_before", "done_after", "tone_dbm", where=where)
+        rows += [tuple(np.real(column)[row] for column in columns) for row in range(len(columns[0]))]
+    rows.sort()
+    steps = [int(round(row[0])) for row in rows]
+    if steps != list(range(len(QUICK_CODES))):
+        raise MeasurementError(f"the sequence's parts read steps {steps} where 0 to {len(QUICK_CODES) - 1} once each are needed")
+    step, late, early, off, before, after, tone = (np.array(column) for column in zip(*rows))
+    return late, early, off, tone, before[-1], after[-1]
 
 
 def one_table(path):
@@ -143,31 +210,60 @@ def tone_levels():
 
 
 def tone_readings(folder):
-    """(tone levels in dBm, detector rise over the tone-off level) of each tone step run so far."""
+    """(tone levels in dBm, detector rise over the tone-off level) of each tone step run so far, each in its folder."""
     levels, rises = [], []
-    for block in read_blocks(folder / "tone.dat"):
+    runs = sorted(folder.glob("tone_*dBm/tone.dat"))
+    if not runs:
+        raise MeasurementError(f"{folder}: no tone run wrote its tone.dat")
+    for block in (block for run in runs for block in read_blocks(run)):
         level, reading, off = need(block, "tone_dbm", "reading", "tone_off", where="tone.dat")
         levels.append(float(np.real(level)[0]))
         rises.append(float(np.real(reading)[0] - np.real(off)[0]))
     return np.array(levels), np.array(rises)
 
 
-def choose_tone(levels, rises, power, transfer_rise):
-    """The first tone level at which the reference code reads inside the detector's range; None to step up."""
+def first_step(folder):
+    """Index of the planned level just below the first at which the chain's AC gain puts code 0 inside the detector's range.
+
+    The tone runs start there rather than at the first planned level: every lower level reads lower still, so the runs
+    below it would show only that code 0 is below the range, which choose_tone asks of the lowest run instead.
+    """
     planned = tone_levels()
-    if not 0 < len(levels) <= len(planned) or not np.allclose(levels, planned[:len(levels)]):
-        raise MeasurementError(f"tone steps at {list(levels)} dBm where {planned[0]:g} dBm up in {TONE_STEP_DB:g} dB steps are planned")
+    expected = planned + predicted_dbm(folder, 0.0)[QUICK_CODES.index(REFERENCE_CODE)]
+    inside = np.nonzero(expected >= DETECTOR_RANGE_DBM[0])[0]
+    return max(0, (int(inside[0]) if inside.size else len(planned) - 1) - 1)
+
+
+def choose_tone(levels, rises, power, transfer_rise):
+    """(level, None) once the runs show the first planned level at which code 0 reads inside the detector's range,
+    else (None, the planned level to run next).
+
+    The runs cover neighbouring planned levels in any order. The host steps up from the first planned level; a lower level
+    than those run reads lower still, since the chain is linear there and the detector's transfer rises with power (transfer
+    checks it), so the runs show the host's choice once their lowest level reads below the range or is the first planned.
+    """
+    planned = tone_levels()
+    order = np.argsort(levels)
+    levels, rises = np.asarray(levels, float)[order], np.asarray(rises, float)[order]
+    index = np.rint((levels - planned[0]) / TONE_STEP_DB).astype(int)
+    if (not len(levels) or not np.allclose(levels, planned[0] + TONE_STEP_DB * index) or index[0] < 0
+            or index[-1] >= len(planned) or np.any(np.diff(index) != 1)):
+        raise MeasurementError(f"tone steps at {list(levels)} dBm, which are not neighbouring levels of the plan, "
+                               f"{planned[0]:g} dBm up in {TONE_STEP_DB:g} dB steps")
     low, high = rise_at(DETECTOR_RANGE_DBM, power, transfer_rise)
-    for index, (level, rise) in enumerate(zip(levels, rises)):
-        if rise > high:
-            raise MeasurementError(f"code {REFERENCE_CODE} reads above the detector's range at {level:g} dBm, the first step in range")
-        if rise >= low:
-            if index != len(levels) - 1:
-                raise MeasurementError(f"tone steps run on past {level:g} dBm, where code {REFERENCE_CODE} first read in range")
-            return float(level)
-    if len(levels) == len(planned):
-        raise MeasurementError(f"code {REFERENCE_CODE} reads below the detector's range up to {levels[-1]:g} dBm")
-    return None
+    inside = rises >= low
+    if not inside.any():
+        if index[-1] == len(planned) - 1:
+            raise MeasurementError(f"code {REFERENCE_CODE} reads below the detector's range up to {levels[-1]:g} dBm")
+        return None, float(planned[index[-1] + 1])
+    first = int(np.argmax(inside))
+    if not inside[first:].all():
+        raise MeasurementError(f"code {REFERENCE_CODE} reads in the detector's range at {levels[first]:g} dBm but below it at a higher level")
+    if first == 0 and index[0] > 0:
+        return None, float(planned[index[0] - 1])
+    if rises[first] > high:
+        raise MeasurementError(f"code {REFERENCE_CODE} reads above the detector's range at {levels[first]:g} dBm, the first step in range")
+    return float(levels[first]), None
 
 
 def simulated_tone_hz(root):
@@ -258,22 +354,20 @@ def pin_gain(folder, low, high):
 def judge(root, folder, vdd):
     power, transfer_rise, transfer_off = transfer(folder)
     levels, rises = tone_readings(folder)
-    tone = choose_tone(levels, rises, power, transfer_rise)
+    tone, following = choose_tone(levels, rises, power, transfer_rise)
     if tone is None:
-        raise MeasurementError(f"the tone steps stop at {levels[-1]:g} dBm with code {REFERENCE_CODE} still below the detector's range")
+        raise MeasurementError(f"the tone steps stop before {following:g} dBm, short of the first level at which code {REFERENCE_CODE} reads in range")
     wanted = predicted_dbm(folder, tone)
-    table = one_table(folder / "sequence.dat")
-    late, early, off, before, after, sequence_tone = (np.real(vector) for vector in need(
-        table, "reading", "early", "tone_off", "done_before", "done_after", "tone_dbm", where="sequence.dat"))
-    if abs(sequence_tone[0] - tone) > 1e-6:
-        raise MeasurementError(f"the sequence ran at {sequence_tone[0]:g} dBm where the tone steps chose {tone:g} dBm")
-    read = to_dbm(late - off[0], power, transfer_rise)
-    settled = np.abs(to_dbm(early - off[0], power, transfer_rise) - read) <= SETTLED_DB
+    late, early, off, sequence_tone, before, after = sequence_readings(folder)
+    if np.any(np.abs(sequence_tone - tone) > 1e-6):
+        raise MeasurementError(f"the sequence ran at {sorted(set(sequence_tone))} dBm where the tone steps chose {tone:g} dBm")
+    read = to_dbm(late - off, power, transfer_rise)
+    settled = np.abs(to_dbm(early - off, power, transfer_rise) - read) <= SETTLED_DB
     error = np.abs(read - wanted)
     ok = (error <= TOLERANCE_DB) & settled
     wiring = onehot_errors(folder, vdd)
-    gain = pin_gain(folder, off[0], late.max())
-    done = before[0] < 0.2 * vdd and after[0] > 0.8 * vdd
+    gain = pin_gain(folder, off.min(), late.max())
+    done = before < 0.2 * vdd and after > 0.8 * vdd
     counted = int(ok.sum()) if wiring == 0 and gain > 0.5 and done else 0
     top = int(np.argmax(wanted))
     swept, delivered = sweep(folder, simulated_tone_hz(root))
@@ -283,7 +377,8 @@ def judge(root, folder, vdd):
         "reading_error_max_db": np.nanmax(error) if np.any(np.isfinite(error)) else np.inf,
         "tone_dbm": tone,
         "tone_steps": len(levels),
-        "reference_read_dbm": to_dbm(rises[-1], power, transfer_rise)[0],
+        "tone_first_step_dbm": min(levels),
+        "reference_read_dbm": to_dbm(rises[np.argmin(np.abs(levels - tone))], power, transfer_rise)[0],
         "top_code": QUICK_CODES[top],
         "top_code_read_dbm": read[top],
         "compression_out_dbm": compressed_out,
@@ -293,6 +388,7 @@ def judge(root, folder, vdd):
         "onehot_errors": wiring,
         "pin_gain_min": gain,
         "tone_off_v": off[0],
+        "tone_off_spread_v": np.ptp(off),
         "transfer_tone_off_v": transfer_off,
         "test_done_ok": int(done),
         **{f"code{code}_read_dbm": value for code, value in zip(QUICK_CODES, read)},
