@@ -15,7 +15,7 @@ Every block is at transistor level on the kit's devices. Coils and line sections
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 8e6e0c7 (8 cores, 70 minutes, crossings SIGNOFF OPEN, line_core SIGNOFF PASS, phase_shifter SIGNOFF OPEN). They were taken on the schematic leaves with the extracted line core (rfmode=1 on every switch), which signoff reports as "on the schematic" because the other leaves are not drawn. No model is built yet, so none comes from the model. Rows that are not met, and parts not built, stand in signoff/pending with their reasons.
+Every figure below comes from the clean-clone `.ci/run` of commit 595ee74 (8 cores, 42 minutes, crossings SIGNOFF OPEN, line_core SIGNOFF PASS, phase_shifter SIGNOFF OPEN). They were taken on the schematic leaves with the extracted line core (rfmode=1 on every switch), which signoff reports as "on the schematic" because the other leaves are not drawn. No model is built yet, so none comes from the model. Rows that are not met, and parts not built, stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -34,13 +34,13 @@ Every figure below comes from the clean-clone `.ci/run` of commit 8e6e0c7 (8 cor
 | power | at most 16 mW | 14.97 | | tt | met |
 | gain_stage_stability | at least 1 | 1.066 | 1.063 | ff_cold | met |
 | gate_rail_stability | at least 45 deg | 53.5 | 47.3 | ff_cold | met |
-| test_mode | at least 8 | 8 | 8 | every corner | met; reading errors at most 0.20, 0.69, 0.51 and 0.23 dB at tt, ss_hot, ss_cold and ff_cold |
+| test_mode | at least 8 | 8 | 8 | every corner | met; reading errors at most 0.26, 0.78, 0.56 and 0.26 dB at tt, ss_hot, ss_cold and ff_cold |
 | model_agreement | at most 3 deg | | | | not measured: no model yet, pending |
 | logic_bench, flow_setup, flow_hold, flow_violations | | 0, 4.62 ns, 0.125 ns, 0 | | | met |
 | gain_spread (stretch) | at most 5 dB | 10.4 | 12.8 | ss_cold | missed |
 | fine_range_band (stretch) | at least 90 deg | 88.9 | 83.9 | ss_hot | missed |
 
-The project's own rows beside the locked ones, in the same run, are gate_rail_startup (vgh at least 0.991 V, at ss_cold, 3 us after a 200 ns vdd ramp), regulator_stability (65.4 deg at ff_cold to 91.4 at ss_hot) and gain_rail_startup (the gain stage's rail within 0.3 uV of its operating point after 200 ns and 1 ms vcc ramps at every corner). In the quick test the tone steps chose -39, -18, -30 and -51 dBm at tt, ss_hot, ss_cold and ff_cold, and the code with the most gain read at least 5.3 dB below the gain stage's output 1 dB compression point. The drawn core passes DRC and LVS and meets its bank ratio row, and takes 11,504 um2. The crossings configuration runs the chain at three crossings of the corners, where the fine range (76.9 to 86.6 deg) and the turn gap (15.3 deg at ss_hot_pbcs) stay pending (doc/crossings.rst).
+The project's own rows beside the locked ones, in the same run, are gate_rail_startup (vgh at least 0.991 V, at ss_cold, 3 us after a 200 ns vdd ramp), regulator_stability (65.4 deg at ff_cold to 91.4 at ss_hot) and gain_rail_startup (the gain stage's rail within 0.3 uV of its operating point after 200 ns and 1 ms vcc ramps at every corner). In the quick test the tone steps chose -39, -18, -30 and -51 dBm at tt, ss_hot, ss_cold and ff_cold, and the code with the most gain read at least 5.4 dB below the gain stage's output 1 dB compression point. The drawn core passes DRC and LVS and meets its bank ratio row, and takes 11,504 um2. The crossings configuration runs the chain at three crossings of the corners, where the fine range (76.9 to 86.6 deg) and the turn gap (15.3 deg at ss_hot_pbcs) stay pending (doc/crossings.rst).
 
 ## Set-up
 
@@ -54,7 +54,7 @@ and this runs the tests of the measurement code:
 
     make test
 
-`signoff run signoff/phase_shifter.toml` runs every bench at every corner, with the mismatch samples, and judges each row of the specification. `signoff run signoff/line_core.toml` checks the drawn line core (DRC, LVS and its bank ratio), and `signoff run signoff/crossings.toml` holds the cases found at the crossings of the corners. `.ci/run` builds everything, runs the tests and all three from a clean clone.
+`signoff run signoff/phase_shifter.toml` runs every bench at every corner, with the mismatch samples, and judges each row of the specification. `signoff run signoff/line_core.toml` checks the drawn line core (DRC, LVS and its bank ratio), and `signoff run signoff/crossings.toml` holds the cases found at the crossings of the corners. `.ci/run` builds everything, runs the tests and all three from a clean clone. In the run above it took 42 minutes on 8 cores, about 190 core-minutes of simulation: the test-mode bench ran 20 to 23 minutes a corner after the fine bench's 120 mismatch runs (2.3 minutes each at ss_hot, 0.4 elsewhere), which signoff starts first.
 
 ## Repository
 
