@@ -54,7 +54,7 @@ and this runs the tests of the measurement code:
 
     make test
 
-`signoff run signoff/phase_shifter.toml` runs every bench at every corner, with the mismatch samples, and judges each row of the specification. `signoff run signoff/line_core.toml` checks the drawn line core (DRC, LVS and its bank ratio), and `signoff run signoff/crossings.toml` holds the cases found at the crossings of the corners. `.ci/run` builds everything, runs the tests and all three from a clean clone. In the run above it took 42 minutes on 8 cores, about 190 core-minutes of simulation: the test-mode bench ran 20 to 23 minutes a corner after the fine bench's 120 mismatch runs (2.3 minutes each at ss_hot, 0.4 elsewhere), which signoff starts first.
+`signoff run signoff/phase_shifter.toml` runs every bench at every corner, with the mismatch samples, and judges each row of the specification. `signoff run signoff/line_core.toml` checks the drawn line core (DRC, LVS and its bank ratio), and `signoff run signoff/crossings.toml` holds the cases found at the crossings of the corners. `.ci/run` builds everything, runs the tests and all three from a clean clone. In the run above it took 42 minutes on 8 cores, and the phase_shifter runs' own times add up to 223 minutes, each test-mode run keeping two to six simulations going at once: the test-mode bench ran 20 to 23 minutes a corner after the fine bench's 120 mismatch runs (2.3 minutes each at ss_hot, 0.4 elsewhere), which signoff starts first.
 
 ## Repository
 
