@@ -33,9 +33,9 @@ TONE_STEP_DB = 3.0
 TONE_STEPS = 18
 DETECTOR_RANGE_DBM = (-20.0, -5.0)
 
-# the sequence in two parts side by side, each from reset: (codes that the sequencer steps past on fast tck edges before
-# the tone comes on, codes read); a part that skips codes applies the last skipped one on the tester clock with the tone
-# on before its first read, as in one whole run
+# the sequence in two parts side by side, each from reset: (codes that the sequencer steps past on fast tck edges as the
+# tone comes on, codes read); a part that skips codes applies the next one on the tester clock and reads the codes after
+# it, so that each code read follows a whole tester cycle of the one before, as in one whole run
 SEQUENCE_PARTS = ((0, 4), (3, 4))
 PART_LINKS = ("header.spice", "cells.spice", "phase_shifter.spice", "tone_level.spice", "sequencer.vvp")
 
