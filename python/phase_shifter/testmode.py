@@ -67,16 +67,22 @@ def set_tone(folder, level):
     (folder / "tone_level.spice").write_text(f".param tone_dbm={level:.6g}\n")
 
 
+def linked_folder(folder, name, links):
+    """A fresh folder inside the run folder for one deck of several that run side by side, linking the run's inputs."""
+    part = folder / name
+    shutil.rmtree(part, ignore_errors=True)
+    part.mkdir()
+    for link in links:
+        (part / link).symlink_to(Path("..") / link)
+    return part
+
+
 def run_tones(root, folder, levels):
     """Run the tone deck at each level side by side, each in a folder of its own."""
     started = []
     try:
         for level in levels:
-            part = folder / f"tone_{level:+.0f}dBm"
-            shutil.rmtree(part, ignore_errors=True)
-            part.mkdir()
-            for name in ("header.spice", "cells.spice"):
-                (part / name).symlink_to(Path("..") / name)
+            part = linked_folder(folder, f"tone_{level:+.0f}dBm", ("header.spice", "cells.spice"))
             set_tone(part, level)
             started.append((part, start_deck(root, part, "tone")))
         for part, process in started:
@@ -107,28 +113,21 @@ def run_decks(root, folder):
     for old in folder.glob("tone_*dBm"):
         shutil.rmtree(old)
     run_deck(root, folder, "gain")
-    beside = {name: start_deck(root, folder, name) for name in SIDE_DECKS}
+    # each deck running beside the others, under its (folder, name)
+    beside = {(folder, name): start_deck(root, folder, name) for name in SIDE_DECKS}
     try:
         first = first_step(folder)
         run_tones(root, folder, tone_levels()[first:first + 2])
-        finish_deck(folder, "transfer", beside.pop("transfer"))
+        finish_deck(folder, "transfer", beside.pop((folder, "transfer")))
         power, transfer_rise, _ = transfer(folder)
         chosen, level = choose_tone(*tone_readings(folder), power, transfer_rise)
         while chosen is None:
             run_tones(root, folder, [level])
             chosen, level = choose_tone(*tone_readings(folder), power, transfer_rise)
         set_tone(folder, chosen)
-        beside |= {part: start_deck(root, part, "sequence") for part in sequence_folders(folder)}
-    except BaseException:
-        for process in beside.values():
-            process.kill()
-        raise
-    try:
-        for name, process in beside.items():
-            if isinstance(name, Path):
-                finish_deck(name, "sequence", process)
-            else:
-                finish_deck(folder, name, process)
+        beside |= {(part, "sequence"): start_deck(root, part, "sequence") for part in sequence_folders(folder)}
+        for (where, name), process in beside.items():
+            finish_deck(where, name, process)
     except BaseException:
         for process in beside.values():
             process.kill()
@@ -139,11 +138,7 @@ def sequence_folders(folder):
     """A folder for each part of the sequence, holding its sequence_part.spice and links to the run's inputs."""
     parts = []
     for index, (skipped, reads) in enumerate(SEQUENCE_PARTS, 1):
-        part = folder / f"sequence_{index}"
-        shutil.rmtree(part, ignore_errors=True)
-        part.mkdir()
-        for name in PART_LINKS:
-            (part / name).symlink_to(Path("..") / name)
+        part = linked_folder(folder, f"sequence_{index}", PART_LINKS)
         (part / "sequence_part.spice").write_text(f".param skipped={skipped} reads={reads}\n")
         parts.append(part)
     return parts
