@@ -1,16 +1,18 @@
-* a start for the operating point of the chain instantiated as xdut: its bias input and the nodes of both regulators,
-* the gate rail's (xdut.xrail) and the gain stage's (xdut.xgain.xcore.xrail). From a cold start Newton's first attempt
+* a start for the operating point of the chain instantiated as xdut: its bias input, the nodes of both regulators, the
+* gate rail's (xdut.xrail) and the gain stage's (xdut.xgain.xcore.xrail), and the node between the two HBTs of each
+* gain cell's cascode, which floats while both start off (hbt_start.ngs). From a cold start Newton's first attempt
 * fails and gmin stepping takes about 300 iterations a state. Once its first state is solved so, a deck sources
-* chain_start.ngs, which sets the parameters below to the voltages found, turns the start on and resets the circuit,
-* keeping its mismatch sample: each later state then converges by Newton alone in about 20 iterations, to the same
-* point. A start some 20 mV off already fails, and nodesets slow gmin stepping, so they stand only while the start
-* is on; the values below only hold the place.
+* chain_start.ngs, which sets the parameters below to the voltages found, turns the start on, resets the circuit,
+* keeping its mismatch sample (and at 85 C a deck then starts the HBTs off, hbt_start.ngs): each later state then
+* converges by Newton alone in about 20 iterations, to the same point. A start some 20 mV off already fails, and
+* nodesets slow gmin stepping, so they stand only while the start is on; the values below only hold the place.
 .param start_on=0
 .param start_iref=0.92
 .param start_vgh=1.03 start_gate_pg=0.73 start_gate_pref=0.61 start_gate_tail=0.96 start_gate_da=0.60
 + start_gate_ea=0.52 start_gate_fb=0.35 start_gate_r=0.36 start_gate_s1=0.69
 .param start_rail=1.38 start_rail_pg=0.73 start_rail_p0=0.67 start_rail_tail=1.23 start_rail_da=0.81
 + start_rail_ea=0.79 start_rail_fb=0.31 start_rail_vref=0.31
+.param start_cell1_m=0.47 start_cell2_m=0.47 start_cell3_m=0.47 start_cell4_m=0.47
 .if (start_on == 1)
 .nodeset v(iref)={start_iref}
 .nodeset v(xdut.vgh)={start_vgh} v(xdut.xrail.pg)={start_gate_pg} v(xdut.xrail.pref)={start_gate_pref}
@@ -20,4 +22,6 @@
 + v(xdut.xgain.xcore.xrail.p0)={start_rail_p0} v(xdut.xgain.xcore.xrail.tail)={start_rail_tail}
 + v(xdut.xgain.xcore.xrail.da)={start_rail_da} v(xdut.xgain.xcore.xrail.ea)={start_rail_ea}
 + v(xdut.xgain.xcore.xrail.fb)={start_rail_fb} v(xdut.xgain.xcore.xrail.vref)={start_rail_vref}
+.nodeset v(xdut.xgain.xcore.xcell1.xs.xcore.m)={start_cell1_m} v(xdut.xgain.xcore.xcell2.xs.xcore.m)={start_cell2_m}
++ v(xdut.xgain.xcore.xcell3.xs.xcore.m)={start_cell3_m} v(xdut.xgain.xcore.xcell4.xs.xcore.m)={start_cell4_m}
 .endif

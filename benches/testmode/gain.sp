@@ -38,13 +38,15 @@ set wr_vecnames
 set appendwrite
 let vlogic = @vsupply[dc]
 * the first state's operating point, by gmin stepping, sets the start of every later one (the nodesets included
-* above); at 85 C Newton's first attempt fails even from there, in the disabled detector and test buffer, and its
-* fall-back on gmin stepping with the nodesets in place takes twice as long, so there every state skips that attempt
+* above, and at 85 C the HBTs started off), from which each later state converges by Newton alone
 op
-if @rtester[temp] lt 60
-  source benches/chain_start.ngs
-else
-  option noopiter
+* read the temperature before chain_start.ngs resets the circuit, after which it reads -273.15 C until an analysis
+if @rtester[temp] gt 60
+  set hot
+end
+source benches/chain_start.ngs
+if $?hot
+  source benches/hbt_start.ngs
 end
 setplot const
 let step = 0
