@@ -156,7 +156,7 @@ The crossings configuration (`signoff run signoff/crossings.toml`) ran again on 
      - +24.3, +33.0
      - -9.9, -14.9
 
-In the clean-clone run of commit 8e6e0c7, with the gain stage of fef0403 and faster bit180 gates, the same configuration read a fine range of 76.9, 86.6 and 85.7 deg and a turn gap of 15.3, 6.92 and 6.92 deg at ss_hot_pbcs, ss_cold_pbcs and ff_hot_low. Its other figures were not printed by that run. The clean-clone run of commit 595ee74, whose chain decks start each state's operating point from the first state's, read the same figures.
+In the clean-clone run of commit 8e6e0c7, with the gain stage of fef0403 and faster bit180 gates, the same configuration read a fine range of 76.9, 86.6 and 85.7 deg and a turn gap of 15.3, 6.92 and 6.92 deg at ss_hot_pbcs, ss_cold_pbcs and ff_hot_low. Its other figures were not printed by that run. The clean-clone runs of commit 595ee74, whose chain decks start each state's operating point from the first state's, and of commit 7af4fbd, whose decks also start the HBTs off at 85 C, read the same figures.
 
 The gain stage at ff with passives wcs (ff_hot_pwcs and ff_cold_pwcs), where its damping is least, was run by the review of the plan's changes: mu 1.079 and 1.076, and a stage gain of 56.4 dB at ff_cold_pwcs. The gain_stage and regulator benches were not run at the other crossings.
 
