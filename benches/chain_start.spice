@@ -3,7 +3,7 @@
 * gain cell's cascode, which floats while both start off (hbt_start.ngs). From a cold start Newton's first attempt
 * fails and gmin stepping takes about 300 iterations a state. Once its first state is solved so, a deck sources
 * chain_start.ngs, which sets the parameters below to the voltages found, turns the start on, resets the circuit,
-* keeping its mismatch sample (and at 85 C a deck then starts the HBTs off, hbt_start.ngs): each later state then
+* keeping its mismatch sample (and at 85 C then starts the HBTs off, hbt_start.ngs): each later state then
 * converges by Newton alone in about 20 iterations, to the same point. A start some 20 mV off already fails, and
 * nodesets slow gmin stepping, so they stand only while the start is on; the values below only hold the place.
 .param start_on=0

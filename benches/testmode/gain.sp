@@ -40,14 +40,7 @@ let vlogic = @vsupply[dc]
 * the first state's operating point, by gmin stepping, sets the start of every later one (the nodesets included
 * above, and at 85 C the HBTs started off), from which each later state converges by Newton alone
 op
-* read the temperature before chain_start.ngs resets the circuit, after which it reads -273.15 C until an analysis
-if @rtester[temp] gt 60
-  set hot
-end
 source benches/chain_start.ngs
-if $?hot
-  source benches/hbt_start.ngs
-end
 setplot const
 let step = 0
 while step < 8

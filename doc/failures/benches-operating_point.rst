@@ -14,6 +14,6 @@ Cutting the chain down showed that the gain stage alone and the detector alone e
 Neither did these help at 85 C: nodesets on all 399 nodes of the chain, itl1 up to 500, itl2 from 15 to 100, gmin of 1e-9 and 1e-10, reltol=1e-3, gminfactor 100 and 1e4, spice3 gmin stepping with 2 to 5 steps (it fell through to source stepping, 50 times slower), and a pull-down on the disabled detector's switched supply (a scratch change to its netlist).
 What the fix below changes is where Newton starts each HBT: ngspice's VBIC model starts its base-emitter junction forward at the critical voltage, and its base-collector junction reversed by as much, whatever the nodesets say.
 Started off instead (the instance flag off, set by `alter` after the reset, so that Newton starts those junctions at 0 V), the HBTs let sample 1 converge by Newton alone, but in samples 2 to 8 the node between each cascode's two HBTs then floated and the attempt still failed; with that node of each of the four gain cells added to the nodesets, all eight samples of a run at ss_hot converged by Newton alone, and so did the chain deck.
-At -40 C the off start failed in the nominal chain deck at ss_cold (every state fell back on gmin stepping), while the junctions' start serves at tt, ss_cold and ff_cold, so the decks read the temperature before the reset (after it ngspice reads -273.15 C until the next analysis) and start the HBTs off only above 60 C (benches/hbt_start.ngs).
+At -40 C the off start failed in the nominal chain deck at ss_cold (every state fell back on gmin stepping), while the junctions' start serves at tt, ss_cold and ff_cold, so chain_start.ngs reads the temperature before its reset (after it ngspice reads -273.15 C until the next analysis) and starts the HBTs off only above 60 C (benches/hbt_start.ngs).
 With this, one fine run at ss_hot took 0.36 min, the chain deck 0.33 min against 2.1 and the supply deck 0.8 min against 4.5 to 9.2 in the CI run of 595ee74; every figure of the eight fine runs, the chain and the supply decks at the four corners is within 2e-5 of that run.
-ngspice crashed (segmentation fault) on `unset noopiter`, and on a `reset` inside an `if` of a sourced script, so the decks hold the branch on the temperature and the scripts hold none.
+ngspice crashed (segmentation fault) on `unset noopiter`, and on a `reset` inside an `if` of a sourced script, so chain_start.ngs branches on the temperature before its reset and after it, never around it.
