@@ -40,7 +40,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit 7af4fbd (8 cor
 | gain_spread (stretch) | at most 5 dB | 10.4 | 12.8 | ss_cold | missed |
 | fine_range_band (stretch) | at least 90 deg | 88.9 | 83.9 | ss_hot | missed |
 
-The project's own rows beside the locked ones, in the same run, are gate_rail_startup (vgh at least 0.991 V, at ss_cold, 3 us after a 200 ns vdd ramp), regulator_stability (65.4 deg at ff_cold to 91.4 at ss_hot) and gain_rail_startup (the gain stage's rail within 0.3 uV of its operating point after 200 ns and 1 ms vcc ramps at every corner). In the quick test the tone steps chose -39, -18, -30 and -51 dBm at tt, ss_hot, ss_cold and ff_cold, and the code with the most gain read at least 5.4 dB below the gain stage's output 1 dB compression point. The drawn core passes DRC and LVS and meets its bank ratio row, and takes 11,504 um2. The crossings configuration runs the chain at three crossings of the corners, where the fine range (76.9 to 86.6 deg) and the turn gap (15.3 deg at ss_hot_pbcs) stay pending (doc/crossings.rst).
+The project's own rows beside the locked ones, in the same run, are gate_rail_startup (vgh at least 0.991 V, at ss_cold, 3 us after a 200 ns vdd ramp), regulator_stability (65.4 deg at ff_cold to 91.4 at ss_hot) and gain_rail_startup (the gain stage's rail within 0.3 uV of its operating point after 200 ns and 1 ms vcc ramps at every corner). In the quick test the tone steps chose -39, -18, -30 and -51 dBm at tt, ss_hot, ss_cold and ff_cold, and the code with the most gain read at least 5.4 dB below the gain stage's output 1 dB compression point. The drawn core passes DRC and LVS and meets its bank ratio row, and takes 11,504 um2. The crossings configuration runs the chain at three crossings of the corners, where the fine range (76.9 to 86.6 deg) and the turn gap (15.3 deg at ss_hot_pbcs) stay pending. Every block's short bench was also run at six crossings on commit 3b7a65b, and every other figure there meets its limit. Three changes to the line, each drawn and extracted, did not bring ss_hot_pbcs to 90 deg, and the combination that does costs 8.2 dB in the worst state at ss_hot. The crossings record in doc/ gives every run.
 
 ## Set-up
 
