@@ -131,7 +131,7 @@ The first two-cell stage (commit 68c0e87) and the first four-cell stage (commit 
 Gain stage bench
 ----------------
 
-The stage loaded by the detector and the test buffer, each cell's current, the lower device's Vce, the rail, the least mu of the cells and the loaded stage from 1 to 300 GHz, and the least k of any cell.
+The stage loaded by the detector and the test buffer at 140 GHz, with S11 and S22 from 130 to 150 GHz, each cell's current, the lower device's Vce, the rail, the least mu of the cells and the loaded stage from 1 to 300 GHz, and the least k of any cell.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +142,7 @@ The stage loaded by the detector and the test buffer, each cell's current, the l
      - Rail (V)
      - mu
      - k
-     - Stage S21 (dB)
+     - S21 (dB)
      - S11, S22 (dB)
    * - ss_cold_high
      - 1.47
@@ -150,7 +150,7 @@ The stage loaded by the detector and the test buffer, each cell's current, the l
      - 1.354
      - 1.072
      - 9.3
-     - 26.2
+     - 24.8
      - -16.7, -10.3
    * - ff_hot_low
      - 3.37
@@ -158,7 +158,7 @@ The stage loaded by the detector and the test buffer, each cell's current, the l
      - 1.340
      - 1.061
      - 5.9
-     - 40.0
+     - 39.1
      - -13.1, -10.6
    * - ss_hot_pbcs
      - 2.35
@@ -166,7 +166,7 @@ The stage loaded by the detector and the test buffer, each cell's current, the l
      - 1.332
      - 1.062
      - 12.0
-     - 14.7
+     - 13.7
      - -18.1, -12.4
    * - ss_cold_pbcs
      - 1.45
@@ -174,7 +174,7 @@ The stage loaded by the detector and the test buffer, each cell's current, the l
      - 1.352
      - 1.064
      - 9.6
-     - 24.0
+     - 22.9
      - -16.3, -14.0
    * - ff_hot_pwcs
      - 3.60
@@ -182,7 +182,7 @@ The stage loaded by the detector and the test buffer, each cell's current, the l
      - 1.353
      - 1.069
      - 5.7
-     - 44.3
+     - 41.8
      - -13.1, -10.3
    * - ff_cold_pwcs
      - 2.05
@@ -190,7 +190,7 @@ The stage loaded by the detector and the test buffer, each cell's current, the l
      - 1.360
      - 1.071
      - 4.3
-     - 49.3
+     - 46.9
      - -10.3, -8.8
 
 Regulator bench

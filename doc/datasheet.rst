@@ -67,7 +67,7 @@ Switch gates are driven from an internal 1.0 V rail (vgh), regulated from vdd, s
 
 .. include:: state_table.rst
 
-The mismatch spread is the standard deviation of each state's phase lag behind code 0 over the fine bench's 30 mismatch samples at tt. The table and the plots below are made by python/phase_shifter/datasheet.py (`make datasheet RUN=...`) from the chain bench at tt and the 30 fine samples at tt of the clean-clone run of commit 7af4fbd, on the schematic leaves with the extracted line core. The phase lag grows by about 6.5 degrees a fine step, code[4] adds about 95 degrees and code[5] about 180 degrees.
+The mismatch spread is the standard deviation of each state's phase lag behind code 0 over the fine bench's 30 mismatch samples at tt. The table and the plots below are made by python/phase_shifter/datasheet.py (`make datasheet RUN=...`) from the chain bench at tt and the 30 fine samples at tt of the clean-clone run of commit 4f662e8, on the schematic leaves with the extracted line core. The phase lag grows by about 6.5 degrees a fine step, code[4] adds about 95 degrees and code[5] about 180 degrees.
 
 .. image:: plots/states.png
 
@@ -76,7 +76,7 @@ The mismatch spread is the standard deviation of each state's phase lag behind c
 Test mode
 ---------
 
-The test checks each state's gain through the detector at the chain output. It cannot see phase, so a stuck 180 degree bit, whose two states lose the same, passes it. The chain's gain moves by about 20 dB between the slow hot and the fast cold corner, more than the detector's range of -20 to -5 dBm at rfout, so the tone is set for each part before the codes are stepped. The procedure is:
+The test checks each state's gain through the detector at the chain output. It cannot see phase, so a stuck 180 degree bit, whose two states lose the same, passes it. The chain's gain at code 0 moves by about 31 dB between the slow hot and the fast cold corner (+1.9 dB at ss_hot, +32.8 dB at ff_cold), far more than the detector's range of -20 to -5 dBm at rfout, so the tone is set for each part before the codes are stepped. The procedure is:
 
 1. Apply vdd, vcc and iref, and a 140 GHz tone source on rfin, with the tone off.
 2. Pulse rst_n low and release it with tck low. The sequencer holds an unknown step count until rst_n has fallen once.
@@ -102,14 +102,14 @@ The test checks each state's gain through the detector at the chain output. It c
    * - stop at
      - code 0 at -20 dBm or more at rfout
 
-The host must provide the tone at 140 GHz from a 50 ohm source, settable over these levels and held at the chosen level while the codes are stepped, and the tester must hold the part's detector transfer (atest's rise over the tone-off reading against the power at rfout), by which every reading, those of step 5 included, is turned into power at rfout. Code 0 then reads between -20 and -17 dBm at rfout. The quick codes span up to about 13 dB of gain, so the weakest reads no lower than about -33 dBm, inside the transfer that the tester holds (-36 to 0 dBm), and the code with the most gain reads at least 5.4 dB below the gain stage's output 1 dB compression point (testmode bench of the clean-clone run of commit 7af4fbd, at ss_hot). The chain's gain moves by more than 45 dB from ss_hot to ff_cold, which the 18 levels cover.
+The host must provide the tone at 140 GHz from a 50 ohm source, settable over these levels and held at the chosen level while the codes are stepped, and the tester must hold the part's detector transfer (atest's rise over the tone-off reading against the power at rfout), by which every reading, those of step 5 included, is turned into power at rfout. Code 0 then reads between -20 and -17 dBm at rfout. The quick codes span up to about 13 dB of gain, so the weakest reads no lower than about -33 dBm, inside the transfer that the tester holds (-36 to 0 dBm), and the code with the most gain reads at least 5.4 dB below the gain stage's output 1 dB compression point (testmode bench of the clean-clone run of commit 4f662e8, at ss_hot). The chain's gain moves by more than 45 dB from ss_hot to ff_cold, which the 18 levels cover.
 
 Each reading is judged by its difference from the tone-off reading. The tester's pin load (20 pF, 1 Mohm) is driven by an emitter follower, so atest needs microseconds to settle to a new level. The detector's own output settles within a tester cycle. The testmode bench runs the sequence at a 250 MHz tck, reads the detector over the last 1 ns of each 4 ns cycle, ending 100 ps before the next edge, and requires the two halves of that window to agree within 0.25 dB. It starts with test_en high and the detector biased from the operating point, as after a long wait in test mode, and takes the tone-off reading 3 to 4 ns into the run. To shorten its longest run, the bench runs the eight codes in two parts side by side, each from reset: the first reads the first four codes, and the second steps the sequencer past the first three on fast tck edges as the tone comes on, applies the fourth on the tester clock, and reads the last four, so that every code read follows a whole cycle of the code before it, as in one run. Each part's readings count from its own tone-off reading. The detector's level keeps rising for tens of nanoseconds after the tone comes on: in that bench the second part's codes, read after 12 ns less of the tone than in one run, read up to 0.27 dB lower (ss_hot, code 47). On a tester the tone stays on from step 5, so the readings of step 6 have settled further than the bench's. It runs the levels of step 5 from the one below the first at which the chain's AC gain at code 0 puts rfout inside the detector's range, that level and the next side by side, then stepping up from there, or down while the lowest level run still reads in range; every lower level reads lower still, since the chain is linear there and the detector's transfer rises with power, so the levels run show the level that the host, starting at the first, would keep. At each level it reads the detector 0.9 to 1.3 ns after the tone comes on. It also prints the power at rfout of the quick code with the most gain beside the gain stage's output power at 1 dB compression, taken from a tone swept from -75 dBm in 4 dB steps into the stage alone with rfout loaded as in the chain.
 
 Figures
 -------
 
-Every figure below comes from the clean-clone `.ci/run` of commit 7af4fbd, taken on the schematic leaves with the extracted line core (rfmode=1 on every switch). None comes from the model, which is not built yet. Limits are those of the specification.
+Every figure below comes from the clean-clone `.ci/run` of commit 4f662e8, taken on the schematic leaves with the extracted line core (rfmode=1 on every switch). None comes from the model, which is not built yet. Limits are those of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -246,6 +246,6 @@ The project's own rows in the same run: gate_rail_startup (vgh at least 0.991 V,
 Area
 ----
 
-The line core (16 units between dummies in four banks at a 60 um pitch, their gate and bias resistors and the four drivers) is drawn, and it takes 11,504 um2 (signoff's line_core.area_um2 from `signoff run signoff/line_core.toml` in the clean-clone run of commit 7af4fbd). The coils, the coarse bits, the gain stage, the detector, the test buffer, the gate rail and the sequencer are not drawn, and no estimate of their area is given yet.
+The line core (16 units between dummies in four banks at a 60 um pitch, their gate and bias resistors and the four drivers) is drawn, and it takes 11,504 um2 (signoff's line_core.area_um2 from `signoff run signoff/line_core.toml` in the clean-clone run of commit 4f662e8). The coils, the coarse bits, the gain stage, the detector, the test buffer, the gate rail and the sequencer are not drawn, and no estimate of their area is given yet.
 
 .. image:: plots/line_core_layout.png

@@ -15,7 +15,7 @@ Every block is at transistor level on the kit's devices. Coils and line sections
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 7af4fbd (8 cores, 27 minutes, crossings SIGNOFF OPEN, line_core SIGNOFF PASS, phase_shifter SIGNOFF OPEN). They were taken on the schematic leaves with the extracted line core (rfmode=1 on every switch), which signoff reports as "on the schematic" because the other leaves are not drawn. No model is built yet, so none comes from the model. Rows that are not met, and parts not built, stand in signoff/pending with their reasons.
+Every figure below comes from the clean-clone `.ci/run` of commit 4f662e8 (8 cores, 24 minutes, crossings SIGNOFF OPEN, line_core SIGNOFF PASS, phase_shifter SIGNOFF OPEN). They were taken on the schematic leaves with the extracted line core (rfmode=1 on every switch), which signoff reports as "on the schematic" because the other leaves are not drawn. No model is built yet, so none comes from the model. Rows that are not met, and parts not built, stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ and this runs the tests of the measurement code:
 
     make test
 
-`signoff run signoff/phase_shifter.toml` runs every bench at every corner, with the mismatch samples, and judges each row of the specification. `signoff run signoff/line_core.toml` checks the drawn line core (DRC, LVS and its bank ratio), and `signoff run signoff/crossings.toml` holds the cases found at the crossings of the corners. `.ci/run` builds everything, runs the tests and all three from a clean clone. In the run above it took 27 minutes on 8 cores, and the phase_shifter runs' own times add up to 136 minutes, each test-mode run keeping two to six simulations going at once: the test-mode bench, the longest, ran 16 to 18 minutes a corner, starting once the fine bench's 120 mismatch runs (0.3 to 0.5 minutes each), which signoff starts first, had started, 7 minutes into the configuration's run. The same commit's `.ci/run`, held to two cores of this machine (`taskset -c 0,1`, which signoff reads as two cores), took 81 minutes, with the same results. A later clean-clone run of 2239b8d, which moves the 85 C start into chain_start.ngs, printed every figure of values.csv and of the test-mode logs identically, but took 32 minutes on 8 cores: every test-mode deck, the unchanged sequence decks included, ran 20 to 25% longer than in the run of 7af4fbd, so the 30-minute aim is met only with the margin that this machine's speed leaves.
+`signoff run signoff/phase_shifter.toml` runs every bench at every corner, with the mismatch samples, and judges each row of the specification. `signoff run signoff/line_core.toml` checks the drawn line core (DRC, LVS and its bank ratio), and `signoff run signoff/crossings.toml` holds the cases found at the crossings of the corners. `.ci/run` builds everything, runs the tests and all three from a clean clone. In the run above it took 24 minutes on 8 cores, and the phase_shifter runs' own times add up to 128 minutes, each test-mode run keeping two to six simulations going at once: the test-mode bench, the longest, ran 15 to 16 minutes a corner, starting 7 minutes into the configuration's run, once the fine bench's 120 mismatch runs (0.25 to 0.43 minutes each), which signoff starts first, had started. The clean-clone runs of 7af4fbd and 2239b8d, with the same circuits and benches, printed the same figures in 27 and 32 minutes: the machine's speed moves the whole run by several minutes, so the 30-minute aim holds only with that margin. The `.ci/run` of 7af4fbd, held to two cores of this machine (`taskset -c 0,1`, which signoff reads as two cores), took 81 minutes, with the same results.
 
 ## Repository
 
