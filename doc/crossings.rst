@@ -244,6 +244,50 @@ The gain stage's rail at full load: its phase margin (project's limit 45 deg), l
      - 43.4
      - 0.16
 
+Supply bench
+------------
+
+The gate rail's loop has its least headroom at the low-vdd crossings, so the chain's supply bench was run there too, although it is not a block's shortest bench, on commit 5e8bd91, whose circuits and benches are those of 3b7a65b. Phase and gain moved by a 60 mV step of either supply toward the middle of its range, worst state (limits 1.5 deg and 0.3 dB), and the phase moved by each supply alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Phase (deg)
+     - Gain (dB)
+     - Phase by vdd (deg)
+     - Phase by vcc (deg)
+   * - ss_cold_high
+     - 0.15
+     - 0.013
+     - 0.15
+     - 0.01
+   * - ff_hot_low
+     - 0.38
+     - 0.112
+     - 0.38
+     - 0.14
+   * - ss_hot_pbcs
+     - 0.66
+     - 0.088
+     - 0.66
+     - 0.10
+   * - ss_cold_pbcs
+     - 0.48
+     - 0.067
+     - 0.48
+     - 0.07
+   * - ff_hot_pwcs
+     - 0.09
+     - 0.015
+     - 0.09
+     - 0.08
+   * - ff_cold_pwcs
+     - 0.09
+     - 0.011
+     - 0.09
+     - 0.02
+
 Line core bench
 ---------------
 
