@@ -69,13 +69,13 @@ The cases that failed, and what became of them, are listed first. Cases kept as 
    * - test buffer copy in triode
      - ss_cold and below
      - 71 uA at a 1.0 V detector level at ss_cold_pbcs
-     - mended by switching the copy at its gate (88 uA)
+     - mended by switching the copy at its gate (88 uA); the case stands at ss_cold too, where test_mode holds it, so it has no row here
    * - gate rail reference following vdd
      - every corner, worst at ss_hot
      - vgh moved 10.6 to 13.1 mV for a 60 mV vdd step
-     - mended by hanging the reference leg on the sense line (4.9 to 8.0 mV)
+     - mended by hanging the reference leg on the sense line (4.9 to 8.0 mV); supply_phase holds it at the four corners, and the supply bench at the crossings below
 
-Every other figure below meets the specification's limit, or the project's own limit where the specification has none. The core's bank ratio, the project's stand-in for the fine range on the core alone, reads under its 1.32 at the same three crossings where the fine range is short (1.282 to 1.310).
+Every other figure below meets the specification's limit, or the project's own limit where the specification has none; the test buffer's figures have neither and are given as read. The core's bank ratio, the project's stand-in for the fine range on the core alone, reads under its 1.32 at the same three crossings where the fine range is short (1.282 to 1.310).
 
 Chain bench
 -----------
