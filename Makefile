@@ -6,8 +6,8 @@ PYTHON ?= python3
 LEAVES := line_core bit90 bit180 gain_cell gain_rail detector test_buffer gate_rail
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout extracted layout-plot logic-bench datasheet test signoff clean
-all: netlists rtl layout extracted
+.PHONY: all netlists rtl model layout extracted layout-plot logic-bench datasheet model-sweep touchstone test signoff clean
+all: netlists rtl model layout extracted
 
 netlists: $(NETLISTS)
 
@@ -41,12 +41,23 @@ build/extracted/line_core.spice: build/layout/line_core.gds build/xschem/line_co
 build/extracted/line_core_rfmode.spice: build/extracted/line_core.spice build/xschem/line_core.spice python/phase_shifter/rfmode.py
 	PYTHONPATH=python $(PYTHON) -m phase_shifter.rfmode $< build/xschem/line_core.spice $@
 
-rtl: build/rtl/sequencer.vvp
+model: build/model/blocks.osdi
+
+build/model/blocks.osdi: model/blocks.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+rtl: build/rtl/sequencer.vvp build/rtl/full_test.vvp
 
 # the d_cosim image that ngspice loads through ivlng
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# the full test's code order, which the model bench's sweep reads
+build/rtl/full_test.vvp: rtl/sequencer.sv verif/full_test.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 build/rtl/sequencer_tb.vvp: rtl/sequencer.sv verif/sequencer_tb.sv
 	@mkdir -p $(@D)
@@ -57,10 +68,25 @@ logic-bench: build/rtl/sequencer_tb.vvp
 	@vvp -n $< > build/rtl/sequencer_tb.log; status=$$?; cat build/rtl/sequencer_tb.log; \
 	test $$status -eq 0 && grep -q '^failures = ' build/rtl/sequencer_tb.log
 
-# state table and plots of the datasheet, from the last whole signoff run
+# state table, plots and the model's sweep record, from the last whole signoff run; RUN_NAME names it in doc/
 RUN := build/signoff/phase_shifter/spec
+RUN_NAME ?= run in $(RUN)
 datasheet:
-	PYTHONPATH=python $(PYTHON) -m phase_shifter.datasheet $(RUN)/chain/tt $(wildcard $(RUN)/fine/tt_sample_*)
+	PYTHONPATH=python $(PYTHON) -m phase_shifter.datasheet $(RUN) "$(RUN_NAME)"
+
+model-sweep:
+	PYTHONPATH=python $(PYTHON) -m phase_shifter.model record $(RUN)/model doc/model_sweep.rst "$(RUN_NAME)"
+
+# the 64 states as Touchstone files for the host's designers, from CHAIN (a chain bench's run folder) or a fresh run
+CORNER ?= tt
+touchstone:
+ifdef CHAIN
+	PYTHONPATH=python $(PYTHON) -m phase_shifter.touchstone $(CHAIN) build/touchstone/$(CORNER)
+else
+	$(MAKE) all
+	signoff sim signoff/phase_shifter.toml chain --corner $(CORNER)
+	PYTHONPATH=python $(PYTHON) -m phase_shifter.touchstone build/signoff/phase_shifter.sim.chain/spec/chain/$(CORNER) build/touchstone/$(CORNER)
+endif
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -3,7 +3,7 @@
 
 The phase shifter sets the phase of one receive element at 140 GHz in 64 states. A fine section, an artificial line of four sections loaded by switched cap_cmim banks, covers just over 90 degrees in 16 steps, and two coarse bits add 90 and 180 degrees. Four npn13G2 cascode cells on one regulated rail make up the loss of the passive sections. A test mode lets a tester that reads only DC check every state with a 140 GHz tone that the host injects.
 
-Every figure in this manual names its source: the schematic (transistor-level netlists of the leaf cells, lumped coils with Q = 15 and estimated wire loads), the extracted layout, or the model. The line core is drawn, and the figures of the chain come from the schematic leaves with the extracted line core unless a figure says otherwise. No model is built yet.
+Every figure in this manual names its source and the run that made it. "Schematic" means the transistor-level netlists of the leaf cells with lumped coils (Q = 15) and estimated wire loads, "extracted" that the line core in them is its extracted layout (rfmode=1 on every switch), and "model" the Verilog-A model built from those netlists. Unless a figure says otherwise it comes from the schematic leaves with the extracted line core, in the clean-clone `.ci/run` of @@RUN@@.
 
 Pins
 ----
@@ -65,13 +65,35 @@ With test_en low the code pins drive the switches directly. Code 0 is the refere
 
 Switch gates are driven from an internal 1.0 V rail (vgh), regulated from vdd, so that the phase does not follow vdd.
 
+The state table gives the phase lag behind code 0 and the gain of every state at 140 GHz at tt and at ss_hot, the corner with the least gain and the shortest fine range, and each state's mismatch spread: the standard deviation of its phase lag behind code 0 over the fine bench's 30 mismatch samples of the extracted core at tt. The table and the plots are written by `make datasheet` from the chain bench at tt and ss_hot and the fine bench's 120 samples. The phase lag grows by about 6.5 degrees a fine step, code[4] adds about 95 degrees and code[5] about 180 degrees.
+
 .. include:: state_table.rst
 
-The mismatch spread is the standard deviation of each state's phase lag behind code 0 over the fine bench's 30 mismatch samples at tt. The table and the plots below are made by python/phase_shifter/datasheet.py (`make datasheet RUN=...`) from the chain bench at tt and the 30 fine samples at tt of the clean-clone run of commit 4f662e8, on the schematic leaves with the extracted line core. The phase lag grows by about 6.5 degrees a fine step, code[4] adds about 95 degrees and code[5] about 180 degrees.
-
-.. image:: plots/states.png
+.. image:: plots/states_polar.png
 
 .. image:: plots/s21_band.png
+
+The fine steps stay between 0 and 12 degrees in every mismatch sample at every corner:
+
+.. image:: plots/fine_steps_mismatch.png
+
+Model
+-----
+
+The model is a cascade of one two-port a block (bit180, fine_line, bit90, gain_stage) and the detector's input admittance across rfout, each given by its Y-parameters at 140 GHz in each of its states. The Verilog-A source (model/blocks.va, modules two_port and shunt) writes each entry as a conductance and a ddt() term, so the AC cascade keeps every reflection between blocks. The model bench simulates each block alone between 50 ohm ports at the corner, in its own bias from the gate rail and iref and with the chain's wire loads on the ports that drive them, and writes the tables as a SPICE library, tables.spice in its run folder: a .model card for each block state and a subcircuit state_N (pins rfin, rfout, vss) for each code N.
+
+To use it, compile model/blocks.va with OpenVAF (`make model` writes build/model/blocks.osdi), load it with `pre_osdi` in ngspice, include the corner's tables.spice and place one state_N subcircuit. The cards hold at 140 GHz alone. Several entries are negative capacitances, so the model serves AC analysis at 140 GHz and neither a transient nor a sweep of frequency.
+
+.. list-table:: Model against the transistor chain at 140 GHz, over the 64 states (model bench, @@RUN@@)
+   :header-rows: 1
+
+   * - Corner
+     - Largest phase difference (deg)
+     - Largest gain difference (dB)
+     - Largest coupling between the blocks' ports (dB)
+@@MODELROWS@@
+
+The limit of model_agreement is 3 degrees. The blocks meet only at their RF ports, and their coupling through the shared bias and supplies is below -130 dB at 140 GHz, so a cascade of the blocks' two-ports gives the chain's states within rounding. The model's own 64 states are also held to the turn limit of the specification (model_turn, at most 12 degrees): @@MODELTURN@@.
 
 Test mode
 ---------
@@ -104,7 +126,38 @@ The test checks each state's gain through the detector at the chain output. It c
 
 The host must provide the tone at 140 GHz from a 50 ohm source, settable over these levels and held at the chosen level while the codes are stepped, and the tester must hold the part's detector transfer (atest's rise over the tone-off reading against the power at rfout), by which every reading, those of step 5 included, is turned into power at rfout. Code 0 then reads between -20 and -17 dBm at rfout. The quick codes span up to about 13 dB of gain, so the weakest reads no lower than about -33 dBm, inside the transfer that the tester holds (-36 to 0 dBm), and the code with the most gain reads at least 5.4 dB below the gain stage's output 1 dB compression point (testmode bench of the clean-clone run of commit 4f662e8, at ss_hot). The chain's gain moves by more than 45 dB from ss_hot to ff_cold, which the 18 levels cover.
 
-Each reading is judged by its difference from the tone-off reading. The tester's pin load (20 pF, 1 Mohm) is driven by an emitter follower, so atest needs microseconds to settle to a new level. The detector's own output settles within a tester cycle. The testmode bench runs the sequence at a 250 MHz tck, reads the detector over the last 1 ns of each 4 ns cycle, ending 100 ps before the next edge, and requires the two halves of that window to agree within 0.25 dB. It starts with test_en high and the detector biased from the operating point, as after a long wait in test mode, and takes the tone-off reading 3 to 4 ns into the run. To shorten its longest run, the bench runs the eight codes in two parts side by side, each from reset: the first reads the first four codes, and the second steps the sequencer past the first three on fast tck edges as the tone comes on, applies the fourth on the tester clock, and reads the last four, so that every code read follows a whole cycle of the code before it, as in one run. Each part's readings count from its own tone-off reading. The detector's level keeps rising for tens of nanoseconds after the tone comes on: in that bench the second part's codes, read after 12 ns less of the tone than in one run, read up to 0.27 dB lower (ss_hot, code 47). On a tester the tone stays on from step 5, so the readings of step 6 have settled further than the bench's. It runs the levels of step 5 from the one below the first at which the chain's AC gain at code 0 puts rfout inside the detector's range, that level and the next side by side, then stepping up from there, or down while the lowest level run still reads in range; every lower level reads lower still, since the chain is linear there and the detector's transfer rises with power, so the levels run show the level that the host, starting at the first, would keep. At each level it reads the detector 0.9 to 1.3 ns after the tone comes on. It also prints the power at rfout of the quick code with the most gain beside the gain stage's output power at 1 dB compression, taken from a tone swept from -75 dBm in 4 dB steps into the stage alone with rfout loaded as in the chain.
+Each reading is judged by its difference from the tone-off reading. atest is an emitter follower into the tester's pin load (20 pF, 1 Mohm): after the detector's level steps by 300 mV, atest comes within 0.1 mV of its new level in @@UP@@ rising and @@DOWN@@ falling at the slowest corner (test_buffer bench), so the tester reads each code no sooner than @@HOLD@@ after the tck edge that applies it. The detector's own output settles within a 4 ns tester cycle (testmode bench).
+
+The test sees only gain. A stuck 180 degree bit passes it, because the two states of bit180 lose the same within a few tenths of a dB, and so does any fault that moves phase and not gain.
+
+The full test was also run on the model at each corner (the record "64-code test sweep on the model" in the documents): the sequencer's full test in Icarus gives the code order, the tone is set as in step 5, and each code's level at rfout, the tone plus the model's gain, is read back through the detector's transfer at that corner. @@SWEEP@@
+
+The testmode bench, which judges the quick test in the sign-off runs, runs the sequence at a 250 MHz tck, reads the detector over the last 1 ns of each 4 ns cycle, ending 100 ps before the next edge, and requires the two halves of that window to agree within 0.25 dB. It starts with test_en high and the detector biased from the operating point, as after a long wait in test mode, and takes the tone-off reading 3 to 4 ns into the run. To shorten its longest run, the bench runs the eight codes in two parts side by side, each from reset: the first reads the first four codes, and the second steps the sequencer past the first three on fast tck edges as the tone comes on, applies the fourth on the tester clock, and reads the last four, so that every code read follows a whole cycle of the code before it, as in one run. Each part's readings count from its own tone-off reading. The detector's level keeps rising for tens of nanoseconds after the tone comes on: in that bench the second part's codes, read after 12 ns less of the tone than in one run, read up to 0.27 dB lower (ss_hot, code 47). On a tester the tone stays on from step 5, so the readings of step 6 have settled further than the bench's. It runs the levels of step 5 from the one below the first at which the chain's AC gain at code 0 puts rfout inside the detector's range, that level and the next side by side, then stepping up from there, or down while the lowest level run still reads in range; every lower level reads lower still, since the chain is linear there and the detector's transfer rises with power, so the levels run show the level that the host, starting at the first, would keep. At each level it reads the detector 0.9 to 1.3 ns after the tone comes on. It also prints the power at rfout of the quick code with the most gain beside the gain stage's output power at 1 dB compression, taken from a tone swept from -75 dBm in 4 dB steps into the stage alone with rfout loaded as in the chain.
+
+Host requirements
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Requirement
+   * - vdd
+     - 1.2 V +-10%, @@VDDI@@ at tt (switch drivers, gate rail, logic)
+   * - vcc
+     - 1.5 V +-5%, @@VCCI@@ at tt (gain stage; the detector and the test buffer in test mode)
+   * - iref
+     - 100 uA sunk by the IP, made as a 1.2 V bandgap voltage across 12 kohm of rppd; the pin sits at 0.86 to 0.98 V over the corners
+   * - rfin, rfout
+     - 50 ohm source and load; both pins are DC blocked or held at 0 V inside
+   * - tone source (test)
+     - 140 GHz from 50 ohm into rfin, -54 to -3 dBm available in 3 dB steps, held while the codes are stepped
+   * - tester (test)
+     - reads atest at DC into 20 pF and 1 Mohm, holds the part's detector transfer, and reads each code no sooner than @@HOLD@@ after its tck edge
+   * - code pins
+     - vdd logic levels, static in normal operation; the test mode drives the switches from the sequencer
+
+Power at tt with the test mode off is @@POWER@@ mW in all, within the specification's 16 mW (power bench).
 
 Figures
 -------
@@ -246,6 +299,33 @@ The project's own rows in the same run: gate_rail_startup (vgh at least 0.991 V,
 Area
 ----
 
-The line core (16 units between dummies in four banks at a 60 um pitch, their gate and bias resistors and the four drivers) is drawn, and it takes 11,504 um2 (signoff's line_core.area_um2 from `signoff run signoff/line_core.toml` in the clean-clone run of commit 4f662e8). The coils, the coarse bits, the gain stage, the detector, the test buffer, the gate rail and the sequencer are not drawn, and no estimate of their area is given yet.
+Only the line core is drawn. The rest of the chain is estimated from its netlists, and the estimate is marked so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (um2)
+     - Source
+   * - line core: 16 units between dummies in four banks at a 60 um pitch, gate and bias resistors, four drivers
+     - 11,504
+     - drawn (signoff's line_core.area_um2, @@RUN@@)
+   * - sequencer, placed and routed with its power ring
+     - 20,445
+     - the flow's die of 141 by 145 um
+   * - 24 coils of 20 pH or more (bit180 4, fine line 5, bit90 4, gain stage 10, detector 1)
+     - 86,400
+     - estimate: 60 by 60 um each with its ground keep-out
+   * - MIM capacitors outside the core (gate rail 53,824, gain rail 12,800, gain cells and stage 8,849, others 320)
+     - 75,800
+     - estimate: drawn area of the netlists' cap_cmim
+   * - transistors, resistors and wiring outside the core
+     - 24,300
+     - estimate: 15% of the coils and MIM capacitors
+   * - chain in all
+     - about 218,000
+     - estimate
+
+The gate rail's 80 pF capacitor on vgh, which sets its dominant pole, takes 54,000 um2 and is the largest single item.
 
 .. image:: plots/line_core_layout.png

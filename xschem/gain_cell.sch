@@ -4,79 +4,102 @@ K {}
 V {}
 S {}
 E {}
-T {gain_cell: one npn13G2 cascode with its bias, the match coils sit in the stage above} 0 -420 0 0 0.3 0.3 {}
-C {iopin.sym} -200 -300 0 0 {name=p1 lab=base}
-C {iopin.sym} -200 -260 0 0 {name=p2 lab=col}
-C {iopin.sym} -200 -220 0 0 {name=p3 lab=nb}
-C {iopin.sym} -200 -180 0 0 {name=p4 lab=rail}
-C {iopin.sym} -200 -140 0 0 {name=p5 lab=vss}
+T {gain_cell: one npn13G2 cascode with its bias, the match coils sit in the stage above} -1000 -540 0 0 0.3 0.3 {}
+C {iopin.sym} 860 120 0 1 {name=p1 lab=base}
+C {iopin.sym} 1120 -80 0 0 {name=p2 lab=col}
+C {iopin.sym} 240 -40 0 0 {name=p3 lab=nb}
+C {iopin.sym} -1000 -360 0 1 {name=p4 lab=rail}
+C {iopin.sym} -1000 260 0 1 {name=p5 lab=vss}
+N -1000 -360 -920 -360 {lab=rail}
+N -920 -360 -700 -360 {lab=rail}
+N -700 -360 720 -360 {lab=rail}
+N -1000 260 -920 260 {lab=vss}
+N -920 260 -700 260 {lab=vss}
+N -700 260 -340 260 {lab=vss}
+N -340 260 160 260 {lab=vss}
+N 160 260 560 260 {lab=vss}
+N 560 260 980 260 {lab=vss}
 
-T {cascode} 0 -340 0 0 0.25 0.25 {}
+T {cascode} 560 -440 0 0 0.25 0.25 {}
 
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=m}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=base}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {nx=2 gives the most gain at ss_hot near 2.3 mA} 40 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 960 120 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
+N 860 120 940 120 {lab=base}
+N 980 150 980 260 {lab=vss}
+N 980 120 1000 120 {lab=vss}
+C {lab_pin.sym} 1000 120 0 1 {name=l1 lab=vss}
+T {nx=2 gives the most gain at ss_hot near 2.3 mA} 990 150 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=col}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=k}
-C {lab_pin.sym} 220 30 0 0 {name=l7 lab=m}
-C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-T {cascode of the same size} 240 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 960 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
+N 980 -30 980 -80 {lab=col}
+N 980 -80 1120 -80 {lab=col}
+N 980 30 980 90 {lab=m}
+C {lab_wire.sym} 980 70 0 0 {name=l2 lab=m}
+N 980 0 1000 0 {lab=vss}
+C {lab_pin.sym} 1000 0 0 1 {name=l3 lab=vss}
+T {cascode of the same size} 990 30 0 0 0.2 0.2 {}
 
-C {coil.sym} 400 0 0 0 {name=LK l=2.8p}
-C {lab_pin.sym} 400 -30 0 0 {name=l9 lab=k}
-C {lab_pin.sym} 400 30 0 0 {name=l10 lab=kc}
-T {base lead to the decoupling} 440 10 0 0 0.2 0.2 {}
+C {coil.sym} 720 -60 2 0 {name=LK l=2.8p}
+N 720 -30 720 0 {lab=k}
+N 720 0 940 0 {lab=k}
+C {lab_wire.sym} 840 0 0 0 {name=l4 lab=k}
+T {base lead to the decoupling} 740 -70 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CK w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l11 lab=kc}
-C {lab_pin.sym} 600 30 0 0 {name=l12 lab=vss}
-T {0.6 pF holds the cascode base at rf ground} 640 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 560 10 0 0 {name=CK w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
+N 560 40 560 260 {lab=vss}
+T {0.6 pF holds the cascode base at rf ground} 580 60 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RK w=1u l=0.77u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=rail}
-C {lab_pin.sym} 800 30 0 0 {name=l14 lab=kc}
-T {cascode base from the rail, 270 ohm keeps the rail off the decoupling} 840 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 -260 0 0 {name=RK w=1u l=0.77u b=0 m=1 model=rppd body=vss spiceprefix=X}
+N 720 -360 720 -290 {lab=rail}
+N 720 -230 720 -180 {lab=kc}
+N 720 -180 720 -90 {lab=kc}
+N 720 -180 560 -180 {lab=kc}
+N 560 -180 560 -20 {lab=kc}
+C {lab_wire.sym} 640 -180 0 0 {name=l5 lab=kc}
+T {cascode base from the rail, 270 ohm keeps the rail off the decoupling} 740 -330 0 0 0.2 0.2 {}
 
-T {bias from the rail} 0 160 0 0 0.25 0.25 {}
+T {bias from the rail} -920 -440 0 0 0.25 0.25 {}
 
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RF w=1u l=9.615u b=0 m=1 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 0 270 0 0 {name=l15 lab=rail}
-C {lab_pin.sym} 0 330 0 0 {name=l16 lab=d}
-T {feed of 2.5 kohm from the rail: the diode current grows as vbe falls, so the cell current does not fall at ss_hot} 40 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -700 -260 0 0 {name=RF w=1u l=9.615u b=0 m=1 model=rppd body=vss spiceprefix=X}
+N -700 -360 -700 -290 {lab=rail}
+N -700 -230 -700 -180 {lab=d}
+N -700 -180 -700 -140 {lab=d}
+N -700 -140 -700 -110 {lab=d}
+T {feed of 2.5 kohm from the rail: the diode current grows as vbe falls, so the cell current does not fall at ss_hot} -680 -330 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rsil.sym} 200 300 0 0 {name=RSH w=0.5u l=89.3u b=19 model=rsil body=vss spiceprefix=X}
-C {lab_pin.sym} 200 270 0 0 {name=l17 lab=d}
-C {lab_pin.sym} 200 330 0 0 {name=l18 lab=vss}
-T {about 25 kohm of rsil: steals less hot, which lifts ss_hot against tt by about 8%} 240 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} -340 -40 0 0 {name=RSH w=0.5u l=89.3u b=19 model=rsil body=vss spiceprefix=X}
+N -700 -180 -340 -180 {lab=d}
+N -340 -180 160 -180 {lab=d}
+N 160 -180 160 -150 {lab=d}
+C {lab_wire.sym} -420 -180 0 0 {name=l6 lab=d}
+N -340 -180 -340 -70 {lab=d}
+N -340 -10 -340 260 {lab=vss}
+T {about 25 kohm of rsil: steals less hot, which lifts ss_hot against tt by about 8%} -320 30 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/npn13G2.sym} 400 300 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 270 0 0 {name=l19 lab=d}
-C {lab_pin.sym} 380 300 0 0 {name=l20 lab=d}
-C {lab_pin.sym} 420 330 0 0 {name=l21 lab=e}
-C {lab_pin.sym} 420 300 0 0 {name=l22 lab=vss}
-T {mirror diode, half of q1} 440 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -720 -80 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+N -740 -80 -760 -80 {lab=d}
+N -760 -80 -760 -140 {lab=d}
+N -760 -140 -700 -140 {lab=d}
+N -700 -80 -680 -80 {lab=vss}
+C {lab_pin.sym} -680 -80 0 1 {name=l7 lab=vss}
+T {mirror diode, half of q1} -690 -50 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rsil.sym} 600 300 0 0 {name=R1 w=1u l=85.71u b=0 m=1 model=rsil body=vss spiceprefix=X}
-C {lab_pin.sym} 600 270 0 0 {name=l23 lab=e}
-C {lab_pin.sym} 600 330 0 0 {name=l24 lab=vss}
-T {600 ohm sets a ratio near 15: 2.1 mA at tt from 145 uA} 640 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} -700 40 0 0 {name=R1 w=1u l=85.71u b=0 m=1 model=rsil body=vss spiceprefix=X}
+N -700 -50 -700 10 {lab=e}
+C {lab_wire.sym} -700 -10 0 0 {name=l8 lab=e}
+N -700 70 -700 260 {lab=vss}
+T {600 ohm sets a ratio near 15: 2.1 mA at tt from 145 uA} -680 90 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rsil.sym} 800 300 0 0 {name=R2 w=1u l=14.29u b=0 m=1 model=rsil body=vss spiceprefix=X}
-C {lab_pin.sym} 800 270 0 0 {name=l25 lab=d}
-C {lab_pin.sym} 800 330 0 0 {name=l26 lab=nb}
-T {100 ohm base feed} 840 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 160 -120 0 0 {name=R2 w=1u l=14.29u b=0 m=1 model=rsil body=vss spiceprefix=X}
+N 160 -90 160 -40 {lab=nb}
+N 160 -40 240 -40 {lab=nb}
+N 160 -40 160 90 {lab=nb}
+T {100 ohm base feed} 290 -130 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=CNB w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1000 270 0 0 {name=l27 lab=nb}
-C {lab_pin.sym} 1000 330 0 0 {name=l28 lab=vss}
-T {1 pF rf ground at the end of the shunt input coil} 1040 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 160 120 0 0 {name=CNB w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
+N 160 150 160 260 {lab=vss}
+T {1 pF rf ground at the end of the shunt input coil} 180 160 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CDEC w=30u l=30u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1200 270 0 0 {name=l29 lab=rail}
-C {lab_pin.sym} 1200 330 0 0 {name=l30 lab=vss}
-T {local rail decoupling, 1.35 pF} 1240 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -920 -40 0 0 {name=CDEC w=30u l=30u m=1 model=cap_cmim spiceprefix=X}
+N -920 -360 -920 -70 {lab=rail}
+N -920 -10 -920 260 {lab=vss}
+T {local rail decoupling, 1.35 pF} -900 0 0 0 0.2 0.2 {}

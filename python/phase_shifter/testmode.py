@@ -44,8 +44,10 @@ TONE_FREQUENCY_FILE = "benches/testmode/tone_frequency.spice"
 COMPRESSION_DB = 1.0
 
 
-def start_deck(root, folder, name):
-    shutil.copy(root / f"benches/testmode/{name}.sp", folder / f"{name}.sp")
+def start_deck(root, folder, name, source="benches/testmode"):
+    """Start ngspice on NAME.sp in folder, copied there from source under root unless source is None."""
+    if source is not None:
+        shutil.copy(root / source / f"{name}.sp", folder / f"{name}.sp")
     with open(folder / f"{name}.log", "w") as output:
         return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
 

@@ -44,15 +44,17 @@ The project's own rows beside the locked ones, in the same run, are gate_rail_st
 
 ## Set-up
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE and Icarus (ivlng) co-simulation libraries, xschem, Magic and KLayout, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform, Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands on the pending list (signoff/pending).
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE and Icarus (ivlng) co-simulation libraries, xschem, Magic and KLayout, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform, Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands on the pending list (signoff/pending).
 
 From a clean clone, this builds the netlists and the logic and runs the main bench, the chain's 64 states, at the typical corner:
 
     make all && signoff sim signoff/phase_shifter.toml chain --corner tt
 
-and this runs the tests of the measurement code:
+and this runs the tests of the measurement and model-building code:
 
     make test
+
+`make touchstone` writes the 64 states as Touchstone files in build/touchstone/tt, from a fresh chain run at tt (`CORNER=` picks another corner, and `CHAIN=` a chain bench's run folder in place of a fresh run). After a whole run, `make datasheet` writes the state table and the plots of the datasheet and `make model-sweep` the record of the 64-code sweep on the model, each naming the run given as `RUN_NAME=`.
 
 `signoff run signoff/phase_shifter.toml` runs every bench at every corner, with the mismatch samples, and judges each row of the specification. `signoff run signoff/line_core.toml` checks the drawn line core (DRC, LVS and its bank ratio), and `signoff run signoff/crossings.toml` holds the cases found at the crossings of the corners. `.ci/run` builds everything, runs the tests and all three from a clean clone. In the run above it took 24 minutes on 8 cores, and the phase_shifter runs' own times add up to 128 minutes, each test-mode run keeping two to six simulations going at once: the test-mode bench, the longest, ran 15 to 16 minutes a corner, starting 7 minutes into the configuration's run, once the fine bench's 120 mismatch runs (0.25 to 0.43 minutes each), which signoff starts first, had started. The clean-clone runs of 7af4fbd and 2239b8d, with the same circuits and benches, printed the same figures in 27 and 32 minutes: the machine's speed moves the whole run by several minutes, so the 30-minute aim holds only with that margin. The `.ci/run` of 7af4fbd, held to two cores of this machine (`taskset -c 0,1`, which signoff reads as two cores), took 81 minutes, with the same results.
 
@@ -63,10 +65,11 @@ and this runs the tests of the measurement code:
 | xschem/ | leaf schematics (line_core, bit90, bit180, gain_cell, gain_rail, detector, test_buffer, gate_rail) and the coil symbol |
 | spice/ | coil model, fine_line, gain_stage, the analog chain rf_chain and the top level phase_shifter |
 | benches/ | ngspice decks, one for each bench of the sign-off configuration, and the host's reference model |
-| rtl/, verif/ | the sequencer and its self-checking testbench |
+| rtl/, verif/ | the sequencer, its self-checking testbench and the full test that the model's sweep reads |
+| model/ | the Verilog-A blocks of the model, which the model bench fills with each block's Y-parameters at 140 GHz |
 | flow/ | the sequencer through the stock OpenROAD flow, its constraints and timing script |
 | layout/ | the Magic Tcl script of the line core, the marks that Magic leaves out of its GDS, the layout plot |
-| python/ | measurement code: reading ngspice's output, S-parameters, phase, fine steps, turn gap, stability, slopes, test mode |
+| python/ | measurement code (ngspice's output, S-parameters, phase, fine steps, turn gap, stability, slopes, test mode), the model's tables and cascade, the datasheet's tables and plots, Touchstone files |
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configurations (the chain, the drawn line core, the crossings), the locked limits and the pending list |
-| doc/ | datasheet, design review, crossings, design failures (doc/failures), switch measurement, plots |
+| doc/ | datasheet, the model's 64-code sweep, design review, crossings, design failures (doc/failures), switch measurement, plots |
