@@ -5,9 +5,7 @@ Prints phase_error_deg, gain_error_db and the 64-code test sweep on the model.
 """
 
 import csv
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -15,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import rf
-from .post import run, states
+from .post import command_bench, run, states
 from .testmode import (DETECTOR_RANGE_DBM, REFERENCE_CODE, TOLERANCE_DB, choose_tone, finish_deck, rise_at, start_deck,
                        to_dbm, tone_levels, transfer)
 from .wrdata import MeasurementError, need, read_blocks
@@ -231,9 +229,6 @@ def write_rows(rows, path):
 
 
 def run_decks(root, folder):
-    for given, name in ((os.environ["SIGNOFF_HEADER"], "header.spice"), (os.environ["SIGNOFF_NETLIST"], "cells.spice")):
-        if Path(given).resolve() != (folder / name).resolve():
-            shutil.copy(given, folder / name)
     for name in ("blocks.dat", "chain.dat", "states.dat", "transfer.dat"):
         (folder / name).unlink(missing_ok=True)
     started = {}
@@ -334,18 +329,7 @@ def record(model_folder, out, run_name):
 def main():
     if len(sys.argv) == 5 and sys.argv[1] == "record":
         return run(lambda: record(*sys.argv[2:]))
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER") if name not in os.environ]
-    if missing:
-        print(f"error: {', '.join(missing)} not set; the bench runs under signoff", file=sys.stderr)
-        return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
-
-    def measure():
-        if len(sys.argv) < 2 or sys.argv[1] != "--judge-only":
-            run_decks(Path.cwd(), folder)
-        return judge(Path.cwd(), folder, os.environ["SIGNOFF_CORNER"])
-
-    return run(measure)
+    return command_bench(run_decks, judge, "SIGNOFF_CORNER")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ Run as `python3 -m phase_shifter.post BENCH [FOLDER]`; FOLDER defaults to $SIGNO
 """
 
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -175,6 +176,26 @@ def run(measure):
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
     return 0
+
+
+def command_bench(run_decks, judge, setting):
+    """A command bench under signoff: copy its header and netlist into $SIGNOFF_DIR, run its decks there (not with
+    --judge-only) and print the figures of judge(root, folder, value of the variable named setting)."""
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", setting) if name not in os.environ]
+    if missing:
+        print(f"error: {', '.join(missing)} not set; the bench runs under signoff", file=sys.stderr)
+        return 1
+    root, folder = Path.cwd(), Path(os.environ["SIGNOFF_DIR"])
+
+    def measure():
+        if "--judge-only" not in sys.argv[1:]:
+            for given, name in ((os.environ["SIGNOFF_HEADER"], "header.spice"), (os.environ["SIGNOFF_NETLIST"], "cells.spice")):
+                if Path(given).resolve() != (folder / name).resolve():
+                    shutil.copy(given, folder / name)
+            run_decks(root, folder)
+        return judge(root, folder, os.environ[setting])
+
+    return run(measure)
 
 
 def main(arguments):

@@ -4,7 +4,6 @@ Runs as a signoff command bench from the project's root, with SIGNOFF_DIR, SIGNO
 SIGNOFF_NETLIST and SIGNOFF_VDD set. Prints codes_ok and the figures behind it.
 """
 
-import os
 import re
 import shutil
 import subprocess
@@ -16,7 +15,7 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from . import rf
-from .post import run, states
+from .post import command_bench, states
 from .wrdata import MeasurementError, need, read_blocks
 
 QUICK_CODES = [0, 15, 16, 31, 32, 47, 48, 63]
@@ -102,9 +101,6 @@ def run_decks(root, folder):
     the first two tone levels, one below the first that the chain's gain puts in the detector's range and that one, run
     side by side.
     """
-    for given, name in ((os.environ["SIGNOFF_HEADER"], "header.spice"), (os.environ["SIGNOFF_NETLIST"], "cells.spice")):
-        if Path(given).resolve() != (folder / name).resolve():
-            shutil.copy(given, folder / name)
     # ngspice lowers the case of a sim_args path, so the logic is linked in under a plain name
     (folder / "sequencer.vvp").unlink(missing_ok=True)
     (folder / "sequencer.vvp").symlink_to(root / "build/rtl/sequencer.vvp")
@@ -394,18 +390,7 @@ def judge(root, folder, vdd):
 
 
 def main():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if name not in os.environ]
-    if missing:
-        print(f"error: {', '.join(missing)} not set; the bench runs under signoff", file=sys.stderr)
-        return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
-
-    def measure():
-        if len(sys.argv) < 2 or sys.argv[1] != "--judge-only":
-            run_decks(Path.cwd(), folder)
-        return judge(Path.cwd(), folder, float(os.environ["SIGNOFF_VDD"]))
-
-    return run(measure)
+    return command_bench(run_decks, lambda root, folder, vdd: judge(root, folder, float(vdd)), "SIGNOFF_VDD")
 
 
 if __name__ == "__main__":
