@@ -37,6 +37,10 @@ meas tran up_at when v(atest_step)=$&near_high rise=1 td=2u
 meas tran down_at when v(atest_step)=$&near_low fall=1 td=22u
 let read_delay_up_us = (up_at - 2.001u) * 1e6
 let read_delay_down_us = (down_at - 22.001u) * 1e6
-print read_delay_up_us read_delay_down_us
+let delays = vector(2)
+let delays[0] = read_delay_up_us
+let delays[1] = read_delay_down_us
+let read_delay_us = vecmax(delays)
+print read_delay_up_us read_delay_down_us read_delay_us
 .endc
 .end
