@@ -3,7 +3,7 @@
 
 The phase shifter sets the phase of one receive element at 140 GHz in 64 states. A fine section, an artificial line of four sections loaded by switched cap_cmim banks, covers just over 90 degrees in 16 steps, and two coarse bits add 90 and 180 degrees. Four npn13G2 cascode cells on one regulated rail make up the loss of the passive sections. A test mode lets a tester that reads only DC check every state with a 140 GHz tone that the host injects.
 
-Every figure in this manual names its source and the run that made it. "Schematic" means the transistor-level netlists of the leaf cells with lumped coils (Q = 15) and estimated wire loads, "extracted" that the line core in them is its extracted layout (rfmode=1 on every switch), and "model" the Verilog-A model built from those netlists. Unless a figure says otherwise it comes from the schematic leaves with the extracted line core, in the clean-clone `.ci/run` of @@RUN@@.
+Every figure in this manual names its source and the run that made it. "Schematic" means the transistor-level netlists of the leaf cells with lumped coils (Q = 15) and estimated wire loads, "extracted" that the line core in them is its extracted layout (rfmode=1 on every switch), and "model" the Verilog-A model built from those netlists. Unless a figure says otherwise it comes from the schematic leaves with the extracted line core, in the clean-clone `.ci/run` of commit 84e8e2f.
 
 Pins
 ----
@@ -61,11 +61,11 @@ The host must make iref as its bandgap voltage (1.2 V) across an rppd resistor o
 Normal operation
 ----------------
 
-With test_en low the code pins drive the switches directly. Code 0 is the reference state. The phase lag grows with code[3:0], code[4] adds about 90 degrees and code[5] about 180 degrees. The state table below gives the phase lag behind code 0 and the gain of every state at 140 GHz at the typical corner. The detector and the test buffer draw no current, and atest is high impedance.
+With test_en low the code pins drive the switches directly. Code 0 is the reference state. The phase lag grows with code[3:0], code[4] adds about 90 degrees and code[5] about 180 degrees. The detector and the test buffer draw no current, and atest is high impedance.
 
 Switch gates are driven from an internal 1.0 V rail (vgh), regulated from vdd, so that the phase does not follow vdd.
 
-The state table gives the phase lag behind code 0 and the gain of every state at 140 GHz at tt and at ss_hot, the corner with the least gain and the shortest fine range, and each state's mismatch spread: the standard deviation of its phase lag behind code 0 over the fine bench's 30 mismatch samples of the extracted core at tt. The table and the plots are written by `make datasheet` from the chain bench at tt and ss_hot and the fine bench's 120 samples. The phase lag grows by about 6.5 degrees a fine step, code[4] adds about 95 degrees and code[5] about 180 degrees.
+The state table gives the phase lag behind code 0 and the gain of every state at 140 GHz at tt and at ss_hot, the corner with the least gain and the shortest fine range, and each state's mismatch spread: the standard deviation of its phase lag behind code 0 over the fine bench's 30 mismatch samples of the extracted core at tt. The table and the plots are written by `make datasheet` from the chain bench at tt and ss_hot and the fine bench's 120 samples. The phase lag grows by about 6.5 degrees a fine step, and code[4] adds about 95 degrees.
 
 .. include:: state_table.rst
 
@@ -84,28 +84,43 @@ The model is a cascade of one two-port a block (bit180, fine_line, bit90, gain_s
 
 To use it, compile model/blocks.va with OpenVAF (`make model` writes build/model/blocks.osdi), load it with `pre_osdi` in ngspice, include the corner's tables.spice and place one state_N subcircuit. The cards hold at 140 GHz alone. Several entries are negative capacitances, so the model serves AC analysis at 140 GHz and neither a transient nor a sweep of frequency.
 
-.. list-table:: Model against the transistor chain at 140 GHz, over the 64 states (model bench, @@RUN@@)
+.. list-table:: Model against the transistor chain at 140 GHz, over the 64 states (model bench, commit 84e8e2f)
    :header-rows: 1
 
    * - Corner
      - Largest phase difference (deg)
      - Largest gain difference (dB)
      - Largest coupling between the blocks' ports (dB)
-@@MODELROWS@@
+   * - tt
+     - 0.00002
+     - 0.000002
+     - -144
+   * - ss_hot
+     - 0.00001
+     - 0.000001
+     - -160
+   * - ss_cold
+     - 0.00001
+     - 0.000001
+     - -153
+   * - ff_cold
+     - 0.00003
+     - 0.000005
+     - -134
 
-The limit of model_agreement is 3 degrees. The blocks meet only at their RF ports, and their coupling through the shared bias and supplies is below -130 dB at 140 GHz, so a cascade of the blocks' two-ports gives the chain's states within rounding. The model's own 64 states are also held to the turn limit of the specification (model_turn, at most 12 degrees): @@MODELTURN@@.
+The limit of model_agreement is 3 degrees. The blocks meet only at their RF ports, and their coupling through the shared bias and supplies is below -130 dB at 140 GHz, so a cascade of the blocks' two-ports gives the chain's states within rounding. The model's own 64 states are also held to the turn limit of the specification (model_turn, at most 12 degrees): 7.9, 7.7, 8.8 and 7.9 degrees at tt, ss_hot, ss_cold and ff_cold, the same as the chain's.
 
 Test mode
 ---------
 
-The test checks each state's gain through the detector at the chain output. It cannot see phase, so a stuck 180 degree bit, whose two states lose the same, passes it. The chain's gain at code 0 moves by about 31 dB between the slow hot and the fast cold corner (+1.9 dB at ss_hot, +32.8 dB at ff_cold), far more than the detector's range of -20 to -5 dBm at rfout, so the tone is set for each part before the codes are stepped. The procedure is:
+The test checks each state's gain through the detector at the chain output. It cannot see phase, so a fault that moves phase and not gain passes it. A stuck 180 degree bit is one: each code and the code 32 above it differ in gain by at most 0.66 dB at any corner (chain bench), inside the test's 1 dB. The chain's gain at code 0 moves by about 31 dB between the slow hot and the fast cold corner (+1.9 dB at ss_hot, +32.8 dB at ff_cold), far more than the detector's range of -20 to -5 dBm at rfout, so the tone is set for each part before the codes are stepped. The procedure is:
 
 1. Apply vdd, vcc and iref, and a 140 GHz tone source on rfin, with the tone off.
 2. Pulse rst_n low and release it with tck low. The sequencer holds an unknown step count until rst_n has fallen once.
 3. Set the code pins to 0, the reference code, and raise test_en with test_full low (quick test) or high (all 64 codes). The detector and the test buffer turn on, and until the first rising edge of tck the code pins still set the switches.
 4. Wait for atest to settle into the tester's load and read it. This tone-off reading is the zero of every later reading.
 5. Set the tone. Turn it on at the first level of the table below and read atest after each level, raising the tone by one step while code 0 reads below -20 dBm at rfout. Keep the tone at the first level at which code 0 reads -20 dBm or more. The part fails if that reading is above -5 dBm, or if code 0 is still below -20 dBm at the last level.
-6. Give one rising edge of tck for each code. The first edge applies the first code of the sequence: in the quick test fine codes 0 and 15 under coarse states 0, 1, 2 and 3 (codes 0, 15, 16, 31, 32, 47, 48, 63), and in the full test codes 0 to 63 in order. Read atest before the next edge, after it has settled into the tester's load.
+6. Give one rising edge of tck for each code. The first edge applies the first code of the sequence: in the quick test fine codes 0 and 15 under coarse states 0, 1, 2 and 3 (codes 0, 15, 16, 31, 32, 47, 48, 63), and in the full test codes 0 to 63 in order. Read atest no sooner than 0.2 us after the edge, once it has settled into the tester's load, and before the next edge.
 7. test_done rises with the last code. Lower test_en to leave test mode.
 
 .. list-table:: Tone setting
@@ -124,13 +139,11 @@ The test checks each state's gain through the detector at the chain output. It c
    * - stop at
      - code 0 at -20 dBm or more at rfout
 
-The host must provide the tone at 140 GHz from a 50 ohm source, settable over these levels and held at the chosen level while the codes are stepped, and the tester must hold the part's detector transfer (atest's rise over the tone-off reading against the power at rfout), by which every reading, those of step 5 included, is turned into power at rfout. Code 0 then reads between -20 and -17 dBm at rfout. The quick codes span up to about 13 dB of gain, so the weakest reads no lower than about -33 dBm, inside the transfer that the tester holds (-36 to 0 dBm), and the code with the most gain reads at least 5.4 dB below the gain stage's output 1 dB compression point (testmode bench of the clean-clone run of commit 4f662e8, at ss_hot). The chain's gain moves by more than 45 dB from ss_hot to ff_cold, which the 18 levels cover.
+The host must provide the tone at 140 GHz from a 50 ohm source, settable over these levels and held at the chosen level while the codes are stepped, and the tester must hold the part's detector transfer (atest's rise over the tone-off reading against the power at rfout), by which every reading, those of step 5 included, is turned into power at rfout. Code 0 then reads between -20 and -17 dBm at rfout. The quick codes span up to about 13 dB of gain, so the weakest reads no lower than about -33 dBm, inside the transfer that the tester holds (-36 to 0 dBm), and the code with the most gain reads at least 5.4 dB below the gain stage's output 1 dB compression point (testmode bench, at ss_hot). The chain's gain moves by more than 45 dB from ss_hot to ff_cold, which the 18 levels cover.
 
-Each reading is judged by its difference from the tone-off reading. atest is an emitter follower into the tester's pin load (20 pF, 1 Mohm): after the detector's level steps by 300 mV, atest comes within 0.1 mV of its new level in @@UP@@ rising and @@DOWN@@ falling at the slowest corner (test_buffer bench), so the tester reads each code no sooner than @@HOLD@@ after the tck edge that applies it. The detector's own output settles within a 4 ns tester cycle (testmode bench).
+Each reading is judged by its difference from the tone-off reading. atest is an emitter follower into the tester's pin load (20 pF, 1 Mohm): after the detector's level steps by 300 mV, atest comes within 0.1 mV of its new level in 27 ns rising and 98 ns falling at the slowest corner (test_buffer bench), so the tester reads each code no sooner than 0.2 us after the tck edge that applies it. The detector's own output settles within a 4 ns tester cycle (testmode bench).
 
-The test sees only gain. A stuck 180 degree bit passes it, because the two states of bit180 lose the same within a few tenths of a dB, and so does any fault that moves phase and not gain.
-
-The full test was also run on the model at each corner (the record "64-code test sweep on the model" in the documents): the sequencer's full test in Icarus gives the code order, the tone is set as in step 5, and each code's level at rfout, the tone plus the model's gain, is read back through the detector's transfer at that corner. @@SWEEP@@
+The full test was also run on the model at each corner (the record "64-code test sweep on the model" in the documents): the sequencer's full test in Icarus gives the code order, the tone is set as in step 5, and each code's level at rfout, the tone plus the model's gain, is read back through the detector's transfer at that corner. Every code reads within 1 dB at every corner. The tone settles at -39, -21, -30 and -51 dBm at tt, ss_hot, ss_cold and ff_cold, and the weakest code then lies at -29.2, -32.2, -31.3 and -25.5 dBm at rfout: 56, 62, 56 and 42 of the 64 codes lie below the detector's range of -20 dBm. At ss_hot the detector's transfer rises by 0.24 mV/dB between -34 and -31 dBm (the model bench's transfer run), so a tester offset of a quarter of a mV is a 1 dB misreading there. The sweep has no tester offset and does not show that error.
 
 The testmode bench, which judges the quick test in the sign-off runs, runs the sequence at a 250 MHz tck, reads the detector over the last 1 ns of each 4 ns cycle, ending 100 ps before the next edge, and requires the two halves of that window to agree within 0.25 dB. It starts with test_en high and the detector biased from the operating point, as after a long wait in test mode, and takes the tone-off reading 3 to 4 ns into the run. To shorten its longest run, the bench runs the eight codes in two parts side by side, each from reset: the first reads the first four codes, and the second steps the sequencer past the first three on fast tck edges as the tone comes on, applies the fourth on the tester clock, and reads the last four, so that every code read follows a whole cycle of the code before it, as in one run. Each part's readings count from its own tone-off reading. The detector's level keeps rising for tens of nanoseconds after the tone comes on: in that bench the second part's codes, read after 12 ns less of the tone than in one run, read up to 0.27 dB lower (ss_hot, code 47). On a tester the tone stays on from step 5, so the readings of step 6 have settled further than the bench's. It runs the levels of step 5 from the one below the first at which the chain's AC gain at code 0 puts rfout inside the detector's range, that level and the next side by side, then stepping up from there, or down while the lowest level run still reads in range; every lower level reads lower still, since the chain is linear there and the detector's transfer rises with power, so the levels run show the level that the host, starting at the first, would keep. At each level it reads the detector 0.9 to 1.3 ns after the tone comes on. It also prints the power at rfout of the quick code with the most gain beside the gain stage's output power at 1 dB compression, taken from a tone swept from -75 dBm in 4 dB steps into the stage alone with rfout loaded as in the chain.
 
@@ -143,9 +156,9 @@ Host requirements
    * - Item
      - Requirement
    * - vdd
-     - 1.2 V +-10%, @@VDDI@@ at tt (switch drivers, gate rail, logic)
+     - 1.2 V +-10%, 0.30 mA at tt (switch drivers, gate rail, logic)
    * - vcc
-     - 1.5 V +-5%, @@VCCI@@ at tt (gain stage; the detector and the test buffer in test mode)
+     - 1.5 V +-5%, 9.68 mA at tt (gain stage; the detector and the test buffer in test mode)
    * - iref
      - 100 uA sunk by the IP, made as a 1.2 V bandgap voltage across 12 kohm of rppd; the pin sits at 0.86 to 0.98 V over the corners
    * - rfin, rfout
@@ -153,16 +166,16 @@ Host requirements
    * - tone source (test)
      - 140 GHz from 50 ohm into rfin, -54 to -3 dBm available in 3 dB steps, held while the codes are stepped
    * - tester (test)
-     - reads atest at DC into 20 pF and 1 Mohm, holds the part's detector transfer, and reads each code no sooner than @@HOLD@@ after its tck edge
+     - reads atest at DC into 20 pF and 1 Mohm, holds the part's detector transfer, and reads each code no sooner than 0.2 us after its tck edge
    * - code pins
      - vdd logic levels, static in normal operation; the test mode drives the switches from the sequencer
 
-Power at tt with the test mode off is @@POWER@@ mW in all, within the specification's 16 mW (power bench).
+Power at tt with the test mode off is 14.97 mW in all, within the specification's 16 mW (power bench).
 
 Figures
 -------
 
-Every figure below comes from the clean-clone `.ci/run` of commit 4f662e8, taken on the schematic leaves with the extracted line core (rfmode=1 on every switch). None comes from the model, which is not built yet. Limits are those of the specification.
+Every figure below comes from the clean-clone `.ci/run` of commit 84e8e2f, taken on the schematic leaves with the extracted line core (rfmode=1 on every switch), except the model's rows, which compare the model with the same chain. Limits are those of the specification, and the project's own rows follow the table.
 
 .. list-table::
    :header-rows: 1
@@ -271,10 +284,10 @@ Every figure below comes from the clean-clone `.ci/run` of commit 4f662e8, taken
      - met; reading errors at most 0.26, 0.78, 0.56 and 0.26 dB at tt, ss_hot, ss_cold and ff_cold
    * - model_agreement
      - at most 3 deg
-     -
-     -
-     -
-     - not measured: no model yet, pending
+     - 0.00002
+     - 0.00003
+     - ff_cold
+     - met (model against the chain)
    * - logic_bench, flow_setup, flow_hold, flow_violations
      -
      - 0, 4.62 ns, 0.125 ns, 0
@@ -294,7 +307,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit 4f662e8, taken
      - ss_hot
      - missed
 
-The project's own rows in the same run: gate_rail_startup (vgh at least 0.991 V, at ss_cold, 3 us after a 200 ns vdd ramp), regulator_stability (65.4 deg at ff_cold to 91.4 deg at ss_hot) and gain_rail_startup (the gain stage's rail within 0.3 uV of its operating point after 200 ns and 1 ms vcc ramps at every corner).
+The project's own rows in the same run: gate_rail_startup (vgh at least 0.991 V, at ss_cold, 3 us after a 200 ns vdd ramp), regulator_stability (65.4 deg at ff_cold to 91.4 deg at ss_hot), gain_rail_startup (the gain stage's rail within 0.3 uV of its operating point after 200 ns and 1 ms vcc ramps at every corner), atest_read_delay (at most 0.2 us, 0.098 us at ss_hot), model_turn (the model's turn gap, at most 12 deg, 8.79 deg at ss_cold) and model_sweep (64 of 64 codes of the full test on the model at every corner).
 
 Area
 ----
@@ -309,7 +322,7 @@ Only the line core is drawn. The rest of the chain is estimated from its netlist
      - Source
    * - line core: 16 units between dummies in four banks at a 60 um pitch, gate and bias resistors, four drivers
      - 11,504
-     - drawn (signoff's line_core.area_um2, @@RUN@@)
+     - drawn (signoff's line_core.area_um2 in the clean-clone run of commit 84e8e2f)
    * - sequencer, placed and routed with its power ring
      - 20,445
      - the flow's die of 141 by 145 um

@@ -50,7 +50,7 @@ Rows are those of the specification's sign-off configuration; "bench" names a be
      - The model's single-frequency Y two-ports hold negative capacitances, so a transient of the 64-code sweep would diverge.
      - major
      - The 64-code sweep cascades each code's complex gain from the model's tables at DC and feeds the detector's transfer with it. The two-ports serve AC only.
-     - model_agreement (the model is not built yet and stands on the pending list)
+     - model_agreement at every corner and the model bench's full-test sweep (model_sweep) in the clean-clone run of commit 84e8e2f; the built tables do hold negative capacitances (bit180's c11 is -10.9 fF at tt), and the sweep takes each code's gain from the model's AC run at 140 GHz, with no transient
    * - 8
      - The lumped branch-line hybrid loses about 1.3 dB a pass with Q = 15 coils, so bit180 loses 5.4 to 6.4 dB.
      - major

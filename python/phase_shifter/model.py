@@ -312,7 +312,7 @@ def record(model_folder, out, run_name):
         figures[f"{corner}_codes_ok"] = 64 - len(failed)
         errors = [float(row["error_db"]) for row in rows if row["error_db"] != "nan"]
         lines += [f"   * - {corner}", f"     - {64 - len(failed)}",
-                  f"     - {max(errors):.2g}" if errors else "     - none read",
+                  f"     - {max(errors):.3f}" if errors else "     - none read",
                   f"     - {min(float(row['level_dbm']) for row in rows):.1f}",
                   f"     - {sum(float(row['level_dbm']) < DETECTOR_RANGE_DBM[0] for row in rows)}",
                   f"     - {', '.join(failed) or 'none'}"]

@@ -15,7 +15,7 @@ Every block is at transistor level on the kit's devices. Coils and line sections
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 4f662e8 (8 cores, 24 minutes, crossings SIGNOFF OPEN, line_core SIGNOFF PASS, phase_shifter SIGNOFF OPEN). They were taken on the schematic leaves with the extracted line core (rfmode=1 on every switch), which signoff reports as "on the schematic" because the other leaves are not drawn. No model is built yet, so none comes from the model. Rows that are not met, and parts not built, stand in signoff/pending with their reasons.
+Every figure below comes from the clean-clone `.ci/run` of commit 84e8e2f (8 cores, 32 minutes, crossings SIGNOFF OPEN, line_core SIGNOFF PASS, phase_shifter SIGNOFF OPEN). They were taken on the schematic leaves with the extracted line core (rfmode=1 on every switch), which signoff reports as "on the schematic" because the other leaves are not drawn. model_agreement compares the Verilog-A model, built from each block's own runs, with that chain. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -35,12 +35,12 @@ Every figure below comes from the clean-clone `.ci/run` of commit 4f662e8 (8 cor
 | gain_stage_stability | at least 1 | 1.066 | 1.063 | ff_cold | met |
 | gate_rail_stability | at least 45 deg | 53.5 | 47.3 | ff_cold | met |
 | test_mode | at least 8 | 8 | 8 | every corner | met; reading errors at most 0.26, 0.78, 0.56 and 0.26 dB at tt, ss_hot, ss_cold and ff_cold |
-| model_agreement | at most 3 deg | | | | not measured: no model yet, pending |
+| model_agreement | at most 3 deg | 0.00002 | 0.00003 | ff_cold | met (model against the chain) |
 | logic_bench, flow_setup, flow_hold, flow_violations | | 0, 4.62 ns, 0.125 ns, 0 | | | met |
 | gain_spread (stretch) | at most 5 dB | 10.4 | 12.8 | ss_cold | missed |
 | fine_range_band (stretch) | at least 90 deg | 88.9 | 83.9 | ss_hot | missed |
 
-The project's own rows beside the locked ones, in the same run, are gate_rail_startup (vgh at least 0.991 V, at ss_cold, 3 us after a 200 ns vdd ramp), regulator_stability (65.4 deg at ff_cold to 91.4 at ss_hot) and gain_rail_startup (the gain stage's rail within 0.3 uV of its operating point after 200 ns and 1 ms vcc ramps at every corner). In the quick test the tone steps chose -39, -18, -30 and -51 dBm at tt, ss_hot, ss_cold and ff_cold, and the code with the most gain read at least 5.4 dB below the gain stage's output 1 dB compression point. The drawn core passes DRC and LVS and meets its bank ratio row, and takes 11,504 um2. The crossings configuration runs the chain at three crossings of the corners, where the fine range (76.9 to 86.6 deg) and the turn gap (15.3 deg at ss_hot_pbcs) stay pending. Every block's short bench was also run at six crossings on commit 3b7a65b, and every other figure there meets its limit. Three changes to the line, each drawn and extracted, did not bring ss_hot_pbcs to 90 deg, and the combination that does costs 8.2 dB in the worst state at ss_hot. The crossings record in doc/ gives every run.
+The project's own rows beside the locked ones, in the same run, are gate_rail_startup (vgh at least 0.991 V, at ss_cold, 3 us after a 200 ns vdd ramp), regulator_stability (65.4 deg at ff_cold to 91.4 at ss_hot), gain_rail_startup (the gain stage's rail within 0.3 uV of its operating point after 200 ns and 1 ms vcc ramps at every corner), atest_read_delay (0.072 to 0.098 us against 0.2 us), model_turn (the model's turn gap, 7.7 to 8.8 deg against 12 deg) and model_sweep (the full test on the model reads 64 of 64 codes within 1 dB at every corner, with 42 to 62 of them below the detector's range of -20 dBm; the record of the sweep in doc/ gives every code). In the quick test the tone steps chose -39, -18, -30 and -51 dBm at tt, ss_hot, ss_cold and ff_cold, and the code with the most gain read at least 5.4 dB below the gain stage's output 1 dB compression point. The drawn core passes DRC and LVS and meets its bank ratio row, and takes 11,504 um2. The crossings configuration runs the chain at three crossings of the corners, where the fine range (76.9 to 86.6 deg) and the turn gap (15.3 deg at ss_hot_pbcs) stay pending. Every block's short bench was also run at six crossings on commit 3b7a65b, and every other figure there meets its limit. Three changes to the line, each drawn and extracted, did not bring ss_hot_pbcs to 90 deg, and the combination that does costs 8.2 dB in the worst state at ss_hot. The crossings record in doc/ gives every run.
 
 ## Set-up
 
@@ -56,7 +56,7 @@ and this runs the tests of the measurement and model-building code:
 
 `make touchstone` writes the 64 states as Touchstone files in build/touchstone/tt, from a fresh chain run at tt (`CORNER=` picks another corner, and `CHAIN=` a chain bench's run folder in place of a fresh run). After a whole run, `make datasheet` writes the state table and the plots of the datasheet and `make model-sweep` the record of the 64-code sweep on the model, each naming the run given as `RUN_NAME=`.
 
-`signoff run signoff/phase_shifter.toml` runs every bench at every corner, with the mismatch samples, and judges each row of the specification. `signoff run signoff/line_core.toml` checks the drawn line core (DRC, LVS and its bank ratio), and `signoff run signoff/crossings.toml` holds the cases found at the crossings of the corners. `.ci/run` builds everything, runs the tests and all three from a clean clone. In the run above it took 24 minutes on 8 cores, and the phase_shifter runs' own times add up to 128 minutes, each test-mode run keeping two to six simulations going at once: the test-mode bench, the longest, ran 15 to 16 minutes a corner, starting 7 minutes into the configuration's run, once the fine bench's 120 mismatch runs (0.25 to 0.43 minutes each), which signoff starts first, had started. The clean-clone runs of 7af4fbd and 2239b8d, with the same circuits and benches, printed the same figures in 27 and 32 minutes: the machine's speed moves the whole run by several minutes, so the 30-minute aim holds only with that margin. The `.ci/run` of 7af4fbd, held to two cores of this machine (`taskset -c 0,1`, which signoff reads as two cores), took 81 minutes, with the same results.
+`signoff run signoff/phase_shifter.toml` runs every bench at every corner, with the mismatch samples, and judges each row of the specification. `signoff run signoff/line_core.toml` checks the drawn line core (DRC, LVS and its bank ratio), and `signoff run signoff/crossings.toml` holds the cases found at the crossings of the corners. `.ci/run` builds everything, runs the tests and all three from a clean clone. In the run above it took 32 minutes on 8 cores, and the phase_shifter configuration's spec check took 28 minutes. The test-mode bench, the longest, ran 19 to 21 minutes a corner, starting 6 minutes into the configuration's run, once the fine bench's 120 mismatch runs (0.26 to 0.43 minutes each), which signoff starts first, had started. The model bench ran 3.4 to 3.7 minutes a corner beside it, and every other bench less than 3.5 minutes a run. The clean-clone run of 429121e, with the same benches but the test buffer's, took 29 minutes, and earlier runs of the same test-mode bench took 24 to 32 minutes in all: the machine's speed moves the whole run by several minutes, so the 30-minute aim holds only with that margin. The `.ci/run` of 7af4fbd, before the model bench, held to two cores of this machine (`taskset -c 0,1`, which signoff reads as two cores), took 81 minutes.
 
 ## Repository
 
