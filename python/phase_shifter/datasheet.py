@@ -11,11 +11,10 @@ from pathlib import Path
 import numpy as np
 
 from . import rf
-from .post import states
+from .post import CORNERS, centre_s21, states
 from .wrdata import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[2]
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 # the corner where the worst state has the least gain and the fine range is least
 WORST = "ss_hot"
 
@@ -36,15 +35,11 @@ def lag_spread(samples):
     return offsets.std(axis=0, ddof=1)
 
 
-def centre(nets):
-    return np.array([net.s[rf.at(net), 1, 0] for net in nets])
-
-
 def fine_samples(run, corner):
     folders = sorted(Path(run).glob(f"fine/{corner}_sample_*"))
     if len(folders) < 2:
         raise MeasurementError(f"{run}: fewer than two fine mismatch samples at {corner}")
-    return np.array([centre(states(folder / "fine.dat")) for folder in folders])
+    return np.array([centre_s21(states(folder / "fine.dat")) for folder in folders])
 
 
 def write_rst(path, typical, worst, spread, count, run_name):
@@ -137,7 +132,7 @@ def main(arguments):
     run, run_name = Path(arguments[0]), arguments[1]
     try:
         typical_nets = states(run / "chain/tt/chain.dat")
-        typical, worst = centre(typical_nets), centre(states(run / f"chain/{WORST}/chain.dat"))
+        typical, worst = centre_s21(typical_nets), centre_s21(states(run / f"chain/{WORST}/chain.dat"))
         samples = {corner: fine_samples(run, corner) for corner in CORNERS}
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)

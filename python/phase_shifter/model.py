@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import rf
-from .post import command_bench, run, states
+from .post import CORNERS, centre_s21, command_bench, run, states
 from .testmode import (DETECTOR_RANGE_DBM, REFERENCE_CODE, TOLERANCE_DB, choose_tone, finish_deck, rise_at, start_deck,
                        to_dbm, tone_levels, transfer)
 from .wrdata import MeasurementError, need, read_blocks
@@ -163,11 +163,6 @@ def model_states(path):
     return s11, s21
 
 
-def chain_states(path):
-    nets = states(path)
-    return np.array([net.s[rf.at(net), 1, 0] for net in nets])
-
-
 def agreement(model_s21, chain_s21):
     """(largest phase difference in degrees, largest gain difference in dB) over the states."""
     phase = np.abs(rf.wrap(np.degrees(np.angle(np.asarray(model_s21) / np.asarray(chain_s21)))))
@@ -256,7 +251,7 @@ def build(root, folder, corner):
 
 def judge(root, folder, corner):
     s, found, (model_s11, model_s21) = build(root, folder, corner)
-    chain_s21 = chain_states(folder / "chain.dat")
+    chain_s21 = centre_s21(states(folder / "chain.dat"))
     phase_error, gain_error = agreement(model_s21, chain_s21)
     cascaded = np.array([cascade(found, code)[1] for code in range(64)])
     power, transfer_rise, _ = transfer(folder)
@@ -274,9 +269,6 @@ def judge(root, folder, corner):
         "s11_max_db": rf.db(model_s11).max(),
         **swept,
     }
-
-
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 
 def read_rows(path):

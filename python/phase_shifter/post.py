@@ -13,6 +13,8 @@ import numpy as np
 from . import rf
 from .wrdata import MeasurementError, need, read_blocks
 
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+
 
 def states(path, count=64, key="state"):
     """The blocks of a file, one per state, checked to run 0, 1, ... count - 1 in order."""
@@ -23,10 +25,14 @@ def states(path, count=64, key="state"):
     return [rf.network(block) for block in blocks]
 
 
+def centre_s21(nets):
+    """S21 at 140 GHz of each state."""
+    return np.array([net.s[rf.at(net), 1, 0] for net in nets])
+
+
 def chain(folder):
     nets = states(folder / "chain.dat")
-    centre = rf.at(nets[0])
-    s21 = np.array([net.s[centre, 1, 0] for net in nets])
+    s21 = centre_s21(nets)
     steps = rf.fine_steps(s21)
     band = [(net.f >= 130e9 - 1) & (net.f <= 150e9 + 1) for net in nets]
     every = np.array([net.s[:, 1, 0] for net in nets])
@@ -45,9 +51,7 @@ def chain(folder):
 
 
 def fine(folder):
-    nets = states(folder / "fine.dat")
-    centre = rf.at(nets[0])
-    steps = rf.fine_steps(np.array([net.s[centre, 1, 0] for net in nets]))
+    steps = rf.fine_steps(centre_s21(states(folder / "fine.dat")))
     return {"step_max_deg": steps.max(), "step_min_deg": steps.min(), "range_min_deg": steps.sum(axis=1).min()}
 
 
