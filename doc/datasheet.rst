@@ -1,7 +1,7 @@
 140 GHz programmable phase shifter
 ==================================
 
-The phase shifter sets the phase of one receive element at 140 GHz in 64 states. A fine section, an artificial line of four sections loaded by switched cap_cmim banks, covers just over 90 degrees in 16 steps, and two coarse bits add 90 and 180 degrees. Four npn13G2 cascode cells on one regulated rail make up the loss of the passive sections. A test mode lets a tester that reads only DC check every state with a 140 GHz tone that the host injects.
+The phase shifter sets the phase of one receive element at 140 GHz in 64 states. A fine section, an artificial line of four sections loaded by switched cap_cmim banks, covers just over 90 degrees in 16 steps, and two coarse bits add 90 and 180 degrees. Five npn13G2 cascode cells, their collectors on one regulated rail and their cascode bases on a second, make up the loss of the passive sections. A test mode lets a tester that reads only DC check every state with a 140 GHz tone that the host injects.
 
 Every figure in this manual names its source and the run that made it. "Schematic" means the transistor-level netlists of the leaf cells with lumped coils (Q = 15) and estimated wire loads, "extracted" that the line core in them is its extracted layout (rfmode=1 on every switch), and "model" the Verilog-A model built from those netlists. Unless a figure says otherwise it comes from the schematic leaves with the extracted line core, in the clean-clone `.ci/run` of commit 84e8e2f.
 
@@ -64,6 +64,10 @@ Normal operation
 With test_en low the code pins drive the switches directly. Code 0 is the reference state. The phase lag grows with code[3:0], code[4] adds about 90 degrees and code[5] about 180 degrees. The detector and the test buffer draw no current, and atest is high impedance.
 
 Switch gates are driven from an internal 1.0 V rail (vgh), regulated from vdd, so that the phase does not follow vdd.
+
+The gain stage has five npn13G2 cascode cells. Their collectors and current mirrors run from an internal 1.20 V rail through a 15 mm hv PMOS pass device, and their cascode bases from vcas at 1.375 V, a shunt regulator that returns its spare current to the rail. Both are set by iref through resistor ratios, and the two regulators hold 2,476 um2 of MIM. Each cell's current rises at the slow hot corner, where the stage has the least gain, and falls at the fast cold corner, where it has the most.
+
+GAIN_STAGE_TABLE
 
 The state table gives the phase lag behind code 0 and the gain of every state at 140 GHz at tt and at ss_hot, the corner with the least gain and the shortest fine range, and each state's mismatch spread: the standard deviation of its phase lag behind code 0 over the fine bench's 30 mismatch samples of the extracted core at tt. The table and the plots are written by `make datasheet` from the chain bench at tt and ss_hot and the fine bench's 120 samples. The phase lag grows by about 6.5 degrees a fine step, and code[4] adds about 95 degrees.
 
@@ -326,17 +330,17 @@ Only the line core is drawn. The rest of the chain is estimated from its netlist
    * - sequencer, placed and routed with its power ring
      - 20,445
      - the flow's die of 141 by 145 um
-   * - 24 coils of 20 pH or more (bit180 4, fine line 5, bit90 4, gain stage 10, detector 1)
-     - 86,400
+   * - 25 coils of 20 pH or more (bit180 4, fine line 5, bit90 4, gain stage 12)
+     - 90,000
      - estimate: 60 by 60 um each with its ground keep-out
-   * - MIM capacitors outside the core (gate rail 53,824, gain rail 12,800, gain cells and stage 8,849, others 320)
-     - 75,800
+   * - MIM capacitors outside the core (gate rail 53,824, gain rail 2,476, gain cells and stage 10,834, others 202)
+     - 67,300
      - estimate: drawn area of the netlists' cap_cmim
    * - transistors, resistors and wiring outside the core
-     - 24,300
+     - 23,600
      - estimate: 15% of the coils and MIM capacitors
    * - chain in all
-     - about 218,000
+     - about 213,000
      - estimate
 
 The gate rail's 80 pF capacitor on vgh, which sets its dominant pole, takes 54,000 um2 and is the largest single item.

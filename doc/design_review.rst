@@ -181,3 +181,88 @@ Rows are those of the specification's sign-off configuration; "bench" names a be
      - minor
      - Not fixed, as case 26.
      - the review's regulator runs with 30 samples at ss_hot (sample 2); gain_rail_dropout (pending)
+
+Review of the stage rebuilt for least passive loss
+--------------------------------------------------
+
+A review of the four-cell stage with ngspice runs on its netlists at ss_hot (R1 to R5) found it limited by its passives, not by the device. The stage was then rebuilt. Before it was built, a reviewer with no part in it worked the changed plan through with one-cell and regulator decks at ss_hot, ss_cold and ff_cold (P1 to P9). A second reviewer with no part in it then ran the built stage's benches at the four corners and at the crossings (V cases). Where a fix names a figure, it is from the project's benches on the schematics with the line core extracted, at the four corners, unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Four cells with their bias held 33.3 dB of available gain at ss_hot, but the stage gave 15.4 dB. The Q = 15 collector tanks cost 7.7 dB, because 6 fF series caps left each collector near 1 kohm, about the coil's own parallel loss resistance, and the matches were not conjugate at ss_hot.
+     - serious
+     - The interstage networks were fixed on a numpy model of the stage, each cell a three-port from ngspice at its own corner and bias, each shunt resistor the kit resistor's own admittance at 140 GHz, for the most gain at ss_hot with every return loss and mu held at all four corners. The model kept the form of collector coil, series cap and shunt coil (with 7 to 9 fF caps), because no series-coil form gave more at ss_hot. The gain came instead from five cells at 1.87 mA each at tt in place of four at 2.37 mA, and from the lighter detector tap (R2). The stage loaded as in the chain gives 18.8 dB at ss_hot and the chain's worst state reads -7.8 dB there. The coils still cost 10.9 dB of the stage's gain at ss_hot (coil_loss_db, the stage against the same stage with coils of Q = 1000).
+     - s21_worst at every corner; gain_stage bench (s21_db, coil_loss_db)
+   * - R2
+     - The detector tap cost 1.3 dB at ss_hot, and without it the stage's S22 was -7.1 dB.
+     - serious
+     - The tap is a plain 14 fF divider onto the detector's base, under 1 mS of load at 140 GHz at every corner (0.21 dB at ss_hot), and its 2.8 to 3.4 fF are part of the output match. The detector's pair lost its emitter resistors to keep the slope (3.41 mV/dB at ss_hot, detector bench).
+     - detector_slope, s22_worst
+   * - R3
+     - The rail's pass device was 10 mm of hv PMOS in weak inversion with 80 mV across it at ss_hot, in triode, with 12,800 um2 of MIM in the rail.
+     - serious
+     - The rail is 1.20 V, so 225 mV stand across a 15 mm pass device at vcc = 1.425 V, and its drain keeps 61 mV above its vdss at ss_hot. PSP never reports vdss below 3.9 kT/q (121 mV at 85 C), so no size holds 25 mV of margin with the old 145 mV to 80 mV across it (gain_rail's design-failure note on the pass margin). The regulator holds 2,476 um2 of MIM. The cascode bases sit on vcas at 1.375 V, a shunt regulator fed from vcc by a PMOS current source that passes its spare current on to the rail.
+     - gain_rail_headroom and gain_rail_supply_step (30 mismatch samples at every corner), regulator_stability, gain_rail_startup
+   * - R4
+     - The cascode base sat at the collector's voltage, so the lower device had rail less Vbe (0.43 V at ss_cold) and every negative collector swing forward-biased the upper device.
+     - major
+     - Collector and cascode base are now apart: the lower device gets vcas less Vbe (0.52 V at ss_hot, printed for every device by the gain_stage bench), and the upper device runs with its base-collector junction forward biased by about 0.18 V. Reverse bias there would need the collectors above vcas, on vcc itself, which failed the supply rows (R5 and the stage's design-failure note on collectors on vcc). The forward bias costs about 0.3 dB of gain a cell at ss_hot and about 0.5 dB of output compression against Vcb = 0 (P1); the test mode's compression print stands beside its levels.
+     - gain_stage bench (cellN_vce1, cellN_vcb1, cellN_vce2, cellN_vcb2); test_mode compression print
+   * - R5
+     - Stability was checked only as a two-port mu; loops through the shared rail, the bias node and ground were not seen, and the cell current did not fall at ff_cold.
+     - major
+     - The gain_stage bench kicks the stage's rail and vcas with 1 mA for 20 ps and holds the output's ringing 5 to 7 ns later to 1% of its first swing (gain_stage_kick, 4e-6 to 2e-4 at the four corners). The cells now draw 1.2 mA at ff_cold against 2.0 mA at ss_hot (gain_stage bench), and the stage gives 40.7 dB there against 44.8 dB before. The shared rail did couple the cells at ff_cold (S22 -5.7 dB with an ideal rail giving -9.1 dB), so each cell's collector coil returns to its own node, parted from the rail by 5 ohm and decoupled by 1.35 pF.
+     - gain_stage_kick, gain_stage_stability, s22_worst at ff_cold
+   * - P1
+     - The forward-biased upper device costs 0.31 to 0.34 dB of gain a cell at ss_hot against Vcb = 0, and about 0.5 dB of output compression; the last cell reaches its 1 dB compression at -6.5 to -7.4 dBm into 50 ohm at ss_hot.
+     - serious
+     - The test procedure places the strongest quick code near -17 dBm at rfout, well below that, and the test mode prints the last cell's compression beside its levels. The plan's claim that the last cell must deliver -5 dBm was wrong and is withdrawn.
+     - test_mode compression print
+   * - P2
+     - A diode fed from a fixed rail through rppd was found unable to track the HBT corner beyond 1.06 at ss_hot and 0.88 at ff_cold against tt; the specification asks for a mirror from a bench reference current.
+     - major
+     - The mirror's diode is fed from the rail, which is itself iref through resistor ratios, and a DC grid on the kit's devices found a feed (4 kohm rppd from 1.2 V, 2 kohm rsil at the diode's emitter, 35 kohm rsil across the diode) that gives 1.87, 2.08, 0.89 and 1.15 mA at tt, ss_hot, ss_cold and ff_cold. The case is not upheld.
+     - gain_stage bench (cellN_current_ma)
+   * - P3
+     - Lowering the current does not make a cell stable at ff_cold (k 0.69 at 2.0 mA, 0.89 at 1.2 mA).
+     - major
+     - Stability comes from the rppd shunts at the collectors and the rsil shunt on the last cell, held by the model and the bench at every corner (each cell's mu at least 1.099 at ff_cold).
+     - gain_stage_stability
+   * - P4
+     - A cascode base fed through 50 pH with a local MIM was unstable at ff_cold, and a decap can self-resonate.
+     - major
+     - Each cascode base keeps its 270 ohm feed and 0.6 pF decap, as before, and the kick row sees any loop through vcas.
+     - gain_stage_kick
+   * - P5
+     - No hv PMOS holds Vds - vdss of 25 mV at ss_hot with 145 mV across it; feeding the collectors from vcc was proposed.
+     - major
+     - Upheld for 145 mV; the rail is 1.20 V (R3). Collectors on vcc were built and moved the stage by 3.1 deg for a 60 mV vcc step (stage design-failure note on collectors on vcc), so they stay on the rail.
+     - gain_rail_headroom
+   * - P6
+     - The plan's gain margin at ss_hot was 0.4 dB at most.
+     - major
+     - Five cells and the lighter tap give 2.2 dB of margin against -10 dB at ss_hot (chain bench, -7.8 dB).
+     - s21_worst
+   * - P7
+     - The plan named no reference for the rail and vcas.
+     - major
+     - Both are iref times rppd ratios, so they follow no resistor corner: 1.193 to 1.197 V and 1.372 to 1.376 V over the four corners (regulator bench).
+     - regulator bench (rail_v, vcas_v)
+   * - P8
+     - At ss_cold the lower device's Vce is 0.41 to 0.42 V, not 0.46 V.
+     - minor
+     - The gain_stage bench prints every device's Vce and Vcb at every corner.
+     - gain_stage bench
+   * - P9
+     - Four diodes and a vcas branch would put the power over 15.5 mW at tt.
+     - minor
+     - Each mirror draws 80 uA, the vcas regulator about 0.1 mW net, and the power row reads the whole at tt.
+     - power

@@ -107,7 +107,8 @@ def test_detector_needs_every_step(tmp_path):
 
 
 def write_gain_stage(path, parts, hz=(139e9, 140e9, 141e9)):
-    """parts: six (s11, s21, s12, s22) tuples for ports (1, 2) to (11, 12), one ac run a driving port as the deck writes them."""
+    """parts: one (s11, s21, s12, s22) tuple for each cell, then the stage and the loaded stage, ports (1, 2) onward,
+    one ac run a driving port as the deck writes them."""
     lines = []
     for pair, (s11, s21, s12, s22) in enumerate(parts):
         first, second = 2 * pair + 1, 2 * pair + 2
@@ -118,31 +119,36 @@ def write_gain_stage(path, parts, hz=(139e9, 140e9, 141e9)):
             for f in hz:
                 lines.append(" ".join(f"{value: .8e}" for value in (f, complex(own).real, complex(own).imag, complex(other).real, complex(other).imag)))
     path.write_text("\n".join(lines) + "\n")
+    ports = 2 * post.GAIN_CELLS + 1, 2 * post.GAIN_CELLS + 2
+    lossless = 2 * complex(parts[post.GAIN_CELLS][1])
+    (path.parent / "gain_stage_lossless.dat").write_text(
+        f"frequency s_{ports[1]}_{ports[0]} s_{ports[1]}_{ports[0]}\n{140e9: .8e} {lossless.real: .8e} {lossless.imag: .8e}\n")
 
 
 STABLE, UNSTABLE = (0.001, 0.5, 0.5, 0.001), (0.001, 10, 0.2, 0.001)
 
 
 def test_gain_stage_picks_the_least_stable_part_in_any_place(tmp_path):
-    for place in range(6):
-        parts = [STABLE] * 6
+    for place in range(post.GAIN_CELLS + 2):
+        parts = [STABLE] * (post.GAIN_CELLS + 2)
         parts[place] = UNSTABLE
         write_gain_stage(tmp_path / "gain_stage.dat", parts)
         figures = post.gain_stage(tmp_path)
         assert figures["mu_min"] == pytest.approx(0.5, rel=0.01)
-        if place < 4:
+        if place < post.GAIN_CELLS:
             assert figures[f"cell{place + 1}_mu_min"] == pytest.approx(0.5, rel=0.01)
             assert figures[f"cell{place + 1}_k_min"] == pytest.approx(1.25, rel=0.01)
 
 
 def test_gain_stage_figures_come_from_the_loaded_stage(tmp_path):
-    write_gain_stage(tmp_path / "gain_stage.dat", [STABLE] * 4 + [(0.1, 5, 0.01, 0.1), (0.1, 10, 0.01, 0.2)])
+    write_gain_stage(tmp_path / "gain_stage.dat", [STABLE] * post.GAIN_CELLS + [(0.1, 5, 0.01, 0.1), (0.1, 10, 0.01, 0.2)])
     figures = post.gain_stage(tmp_path)
     assert figures["s21_db"] == pytest.approx(20.0)
     assert figures["s21_stage_db"] == pytest.approx(13.979, abs=1e-3)
     assert figures["s22_max_db"] == pytest.approx(-13.979, abs=1e-3)
     assert figures["s11_max_db"] == pytest.approx(-20.0, abs=1e-3)
     assert figures["cell1_k_min"] == pytest.approx(2.125, rel=1e-3)
+    assert figures["coil_loss_db"] == pytest.approx(6.021, abs=1e-3)
 
 
 def write_core(path, farads, hz=140e9):
@@ -180,13 +186,15 @@ def test_line_core_refuses_an_inductive_node(tmp_path):
 
 
 def test_gain_stage_refuses_a_missing_run(tmp_path):
-    write_gain_stage(tmp_path / "gain_stage.dat", [STABLE] * 5)
+    write_gain_stage(tmp_path / "gain_stage.dat", [STABLE] * (post.GAIN_CELLS + 2))
+    text = (tmp_path / "gain_stage.dat").read_text().split("frequency")
+    (tmp_path / "gain_stage.dat").write_text("frequency".join(text[:-1]))
     with pytest.raises(MeasurementError):
         post.gain_stage(tmp_path)
 
 
 def test_gain_stage_refuses_runs_on_other_frequencies(tmp_path):
-    write_gain_stage(tmp_path / "gain_stage.dat", [STABLE] * 6)
+    write_gain_stage(tmp_path / "gain_stage.dat", [STABLE] * (post.GAIN_CELLS + 2))
     text = (tmp_path / "gain_stage.dat").read_text()
     (tmp_path / "gain_stage.dat").write_text(text + "frequency s_99_99 s_99_99\n 1.4e11 0 0\n")
     with pytest.raises(MeasurementError):

@@ -43,54 +43,41 @@ N 540 -240 960 -240 {lab=vsw}
 N 960 -240 1120 -240 {lab=vsw}
 C {lab_wire.sym} 660 -240 0 0 {name=l3 lab=vsw}
 T {rf tap and detector transistor} -560 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -80 0 3 0 {name=C1 model=cap_cmim w=1.48u l=1.48u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -80 0 3 0 {name=C1 model=cap_cmim w=3.0u l=3.0u m=1 spiceprefix=X}
 N -560 0 -110 0 {lab=rf}
-T {3.5 ff tap, slope against load on rfout} -360 40 0 0 0.2 0.2 {}
-C {coil.sym} 100 -50 2 0 {name=L1 l=190p}
-T {resonates the base near 140 ghz for more swing} -200 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 240 -90 0 0 {name=C2 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 100 -180 0 0 {name=R3 model=rppd w=1.0u l=7.47u b=0 m=1 body=vss spiceprefix=X}
+T {14 ff tap over about 5 ff of base, no coil: 3/4 of rfout at the base, under 1 ms of load} -500 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 100 -180 0 0 {name=R3 model=rhigh w=0.5u l=1.6u b=0 m=1 body=vss spiceprefix=X}
 N 100 -240 100 -210 {lab=vsw}
-N 100 -150 100 -120 {lab=bb}
-N 100 -120 100 -80 {lab=bb}
-N 100 -120 240 -120 {lab=bb}
-C {lab_wire.sym} 180 -120 0 0 {name=l4 lab=bb}
-C {lab_pin.sym} 240 -60 0 0 {name=l5 lab=vss}
-T {rf ground at the cold end} 260 -40 0 0 0.2 0.2 {}
-T {base feed, small so bb settles in 0.2 ns} -190 -200 0 0 0.2 0.2 {}
+N 100 -150 100 0 {lab=bd}
+T {5.5k feed, settles in 2 ns at ss_cold} -190 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 N -50 0 100 0 {lab=bd}
 N 100 0 500 0 {lab=bd}
-N 100 -20 100 0 {lab=bd}
 C {lab_wire.sym} 180 0 0 0 {name=l6 lab=bd}
 N 540 0 580 0 {lab=vss}
 C {lab_pin.sym} 580 0 0 1 {name=l7 lab=vss}
-T {detector, sees rf} 560 40 0 0 0.2 0.2 {}
+T {detector, nx=1 for the least base loss} 560 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 150 0 0 {name=C3 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 540 220 0 0 {name=R4 model=rppd w=1.0u l=5.53u b=0 m=1 body=vss spiceprefix=X}
-N 540 30 540 100 {lab=ed}
-N 540 100 540 190 {lab=ed}
-N 420 100 540 100 {lab=ed}
-N 420 100 420 120 {lab=ed}
-C {lab_wire.sym} 480 100 0 0 {name=l8 lab=ed}
+N 540 30 540 100 {lab=tail}
+N 540 100 540 280 {lab=tail}
+N 420 100 540 100 {lab=tail}
+N 420 100 420 120 {lab=tail}
 C {lab_pin.sym} 420 180 0 0 {name=l9 lab=vss}
-T {rf ground at the emitter} 280 190 0 0 0.2 0.2 {}
-T {emitter resistor, gain rc/re = 4.7, keeps q2 from cutting off at -5 dbm} 180 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 540 -170 0 0 {name=R5 model=rppd w=1.0u l=26.81u b=0 m=1 body=vss spiceprefix=X}
-N 540 -240 540 -200 {lab=vsw}
-N 540 -140 540 -90 {lab=cd}
-N 540 -90 540 -30 {lab=cd}
-T {matches the replica vce} 400 -130 0 0 0.2 0.2 {}
+T {rf ground at the shared emitter} 280 190 0 0 0.2 0.2 {}
+T {no emitter resistors: the pair's whole gain is needed for the slope at ss_hot} 180 240 0 0 0.2 0.2 {}
+N 540 -240 540 -90 {lab=vsw}
+N 540 -90 540 -30 {lab=vsw}
+T {collector on vsw: through a resistor,} 220 -130 0 0 0.2 0.2 {}
+T {its miller capacitance slowed the base} 220 -105 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 -60 0 0 {name=C4 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X}
-N 540 -90 680 -90 {lab=cd}
-C {lab_wire.sym} 620 -90 0 0 {name=l10 lab=cd}
+N 540 -90 680 -90 {lab=vsw}
 C {lab_pin.sym} 680 -30 0 1 {name=l11 lab=vss}
 T {rf ground at the collector} 700 0 0 0 0.2 0.2 {}
 T {replica without rf} 800 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 960 -170 0 0 {name=R6 model=rppd w=1.0u l=7.47u b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 960 -170 0 0 {name=R6 model=rhigh w=0.5u l=1.6u b=0 m=1 body=vss spiceprefix=X}
 N 960 -240 960 -200 {lab=vsw}
 T {same feed as the detector} 820 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 50 0 0 {name=C5 model=cap_cmim w=1.48u l=1.48u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 50 0 0 {name=C5 model=cap_cmim w=3.0u l=3.0u m=1 spiceprefix=X}
 N 960 -140 960 0 {lab=br}
 N 960 0 960 20 {lab=br}
 C {lab_pin.sym} 960 80 0 0 {name=l12 lab=vss}
@@ -101,14 +88,7 @@ C {lab_wire.sym} 1040 0 0 0 {name=l13 lab=br}
 N 1120 0 1160 0 {lab=vss}
 C {lab_pin.sym} 1160 0 0 1 {name=l14 lab=vss}
 T {replica, its collector is out} 1140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 150 0 0 {name=C6 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1120 220 0 0 {name=R7 model=rppd w=1.0u l=5.53u b=0 m=1 body=vss spiceprefix=X}
-N 1120 30 1120 100 {lab=er}
-N 1120 100 1120 190 {lab=er}
-N 1120 100 1260 100 {lab=er}
-N 1260 100 1260 120 {lab=er}
-C {lab_wire.sym} 1180 100 0 0 {name=l15 lab=er}
-N 1260 180 1260 480 {lab=vss}
+N 1120 30 1120 280 {lab=tail}
 C {sg13g2_pr/rppd.sym} 1120 -170 0 0 {name=R8 model=rppd w=1.0u l=26.81u b=0 m=1 body=vss spiceprefix=X}
 N 1120 -240 1120 -200 {lab=vsw}
 N 1120 -140 1120 -80 {lab=out}
@@ -120,10 +100,8 @@ N 1360 -20 1360 480 {lab=vss}
 T {small, so out settles in 2 ns with r8} 1260 30 0 0 0.2 0.2 {}
 N 1600 -20 1600 480 {lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 810 340 0 0 {name=M3 l=2u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
-N 540 250 540 280 {lab=tail}
 N 540 280 830 280 {lab=tail}
 N 830 280 1120 280 {lab=tail}
-N 1120 250 1120 280 {lab=tail}
 C {lab_wire.sym} 680 280 0 0 {name=l16 lab=tail}
 N 830 280 830 310 {lab=tail}
 N -560 340 790 340 {lab=vbn}
@@ -133,6 +111,5 @@ N 850 340 850 480 {lab=vss}
 T {tail, one copy of iref from four master units} 920 390 0 0 0.2 0.2 {}
 N -560 480 830 480 {lab=vss}
 N 830 480 850 480 {lab=vss}
-N 850 480 1260 480 {lab=vss}
-N 1260 480 1360 480 {lab=vss}
+N 850 480 1360 480 {lab=vss}
 N 1360 480 1600 480 {lab=vss}

@@ -34,10 +34,9 @@ vpower power 0 pwl(0 {start}
 btone tone 0 v = 2 * sqrt(0.1 * pow(10, v(power) / 10)) * sin(2 * pi * tone_hz * time)
 rsource tone in 50
 
-* the integration of the transfer deck
-* KLU takes about a quarter less time a step here than the default sparse solver, with the same readings; the
-* operating-point decks keep the default, under which gmin stepping needs a quarter of the iterations
-.option reltol=1e-3 method=trap trtol=1 klu
+* the integration of the transfer deck, on the default sparse solver: under KLU the five-cell stage's operating
+* point failed at ss_hot, and the transient stopped at its first point
+.option reltol=1e-3 method=trap trtol=1
 
 .control
 set num_threads=1

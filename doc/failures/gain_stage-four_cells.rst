@@ -17,3 +17,5 @@ four cells, one match, bias rising to ss_hot     -11.2 dB (built, extracted core
 ================================================ ===============================
 
 The extracted core costs about 2.5 dB at ss_hot against the schematic core at equal range, and bit90's centring for the crossings about 0.4 dB. The stage's gain spread from ss_hot to ff_cold is 38 dB, so more gain at ss_hot from more cells also means more at ff_cold, where mu already stands at 1.07.
+
+The stage was later rebuilt with five cells on a split supply and a lighter detector tap (Gain at ss_hot), and the worst state now meets the row at every corner.

@@ -70,7 +70,7 @@ def supply(folder):
             "phase_shift_vdd_deg": shifts[0][0], "phase_shift_vcc_deg": shifts[1][0]}
 
 
-GAIN_CELLS = 4
+GAIN_CELLS = 5
 
 
 def merged(path):
@@ -110,6 +110,11 @@ def gain_stage(folder):
     figures.update({"mu_stage_min": rf.mu(stage).min(), "mu_loaded_min": rf.mu(loaded).min(),
                     "s21_db": rf.db(loaded.s[centre, 1, 0]), "s21_stage_db": rf.db(stage.s[centre, 1, 0]),
                     "s11_max_db": rf.db(loaded.s[band, 0, 0]).max(), "s22_max_db": rf.db(loaded.s[band, 1, 1]).max()})
+    lossless = read_blocks(folder / "gain_stage_lossless.dat")[0]
+    frequency, s21 = need(lossless, "frequency", f"s_{2 * GAIN_CELLS + 2}_{2 * GAIN_CELLS + 1}", where="gain_stage_lossless.dat")
+    if not np.isclose(np.real(frequency[0]), rf.CENTRE_HZ):
+        raise MeasurementError("gain_stage_lossless.dat holds no run at 140 GHz")
+    figures["coil_loss_db"] = rf.db(s21[0]) - figures["s21_stage_db"]
     return figures
 
 

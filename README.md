@@ -1,12 +1,12 @@
 # 140 GHz programmable phase shifter for IHP SG13G2
 
-This IP sets the phase of one element of a D-band phased-array receiver. A 6-bit code selects one of 64 states at 140 GHz. Four bits drive a fine section, an artificial line of four sections whose shunt banks of switched cap_cmim units set its delay, and two bits add 90 and 180 degrees through a switched quarter-wave line and a reflective-type stage. Four npn13G2 cascode cells on one regulated rail make up the passive loss. For production test, a sequencer steps the code on a tester clock while an HBT power detector at the output reads a 140 GHz tone that the host injects, and an emitter follower takes the detector's level to the analog pin atest, so a tester reads only DC.
+This IP sets the phase of one element of a D-band phased-array receiver. A 6-bit code selects one of 64 states at 140 GHz. Four bits drive a fine section, an artificial line of four sections whose shunt banks of switched cap_cmim units set its delay, and two bits add 90 and 180 degrees through a switched quarter-wave line and a reflective-type stage. Five npn13G2 cascode cells, their collectors on one regulated rail and their cascode bases on a second, make up the passive loss. For production test, a sequencer steps the code on a tester clock while an HBT power detector at the output reads a 140 GHz tone that the host injects, and an emitter follower takes the detector's level to the analog pin atest, so a tester reads only DC.
 
 Every block is at transistor level on the kit's devices. Coils and line sections are lumped models with a Q of 15 at 140 GHz. The line core (the 16 switched cap_cmim units and their drivers) is drawn in Magic, and every bench of the chain simulates its extracted netlist.
 
 ```
  rfin ─┤bit180├─┤fine_line├─┤bit90├─┤gain_stage├─┬─ rfout
-        RTPS     4 sections   λ/4    4 cascodes  │
+        RTPS     4 sections   λ/4    5 cascodes  │
           │       │            │                 └─┤detector├─┤test_buffer├─ atest
           └───────┴────────────┴── switch gates ◄── gate_rail (vgh = 1.0 V)
  code[5:0] ─┤sequencer├─ switch controls        iref ─► gate_rail master ─► every mirror
