@@ -27,7 +27,8 @@ xcell4 cell4_a cell4_c rail4 vcas 0 gain_stage_cell4
 cblock7 cell4_a port7 10n
 cblock8 cell4_c port8 10n
 vmeter5 rail rail5 dc 0
-xcell5 cell5_a cell5_c rail5 vcas 0 gain_stage_cell5
+vmeter5c vcc vcc5 dc 0
+xcell5 cell5_a cell5_c rail5 vcas vcc5 0 gain_stage_cell5
 cblock9 cell5_a port9 10n
 cblock10 cell5_c port10 10n
 
@@ -84,7 +85,7 @@ set wr_singlescale
 set wr_vecnames
 set appendwrite
 op
-* current into each cell's rail pin, and each device's vce and vcb (q1 the lower, q2 the cascode)
+* current into each cell's rail pin (and the last cell's vcc pin), and each device's vce and vcb (q1 the lower, q2 the cascode)
 let cell1_current_ma = 1000 * i(vmeter1)
 let cell1_vce1 = v(xcell1.xs.xcore.m)
 let cell1_vcb1 = v(xcell1.xs.xcore.m) - v(xcell1.xs.b)
@@ -105,7 +106,7 @@ let cell4_vce1 = v(xcell4.xs.xcore.m)
 let cell4_vcb1 = v(xcell4.xs.xcore.m) - v(xcell4.xs.b)
 let cell4_vce2 = v(cell4_c) - v(xcell4.xs.xcore.m)
 let cell4_vcb2 = v(cell4_c) - v(xcell4.xs.xcore.k)
-let cell5_current_ma = 1000 * i(vmeter5)
+let cell5_current_ma = 1000 * (i(vmeter5) + i(vmeter5c))
 let cell5_vce1 = v(xcell5.xs.xcore.m)
 let cell5_vcb1 = v(xcell5.xs.xcore.m) - v(xcell5.xs.b)
 let cell5_vce2 = v(cell5_c) - v(xcell5.xs.xcore.m)

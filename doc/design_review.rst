@@ -214,7 +214,7 @@ A review of the four-cell stage with ngspice runs on its netlists at ss_hot (R1 
    * - R4
      - The cascode base sat at the collector's voltage, so the lower device had rail less Vbe (0.43 V at ss_cold) and every negative collector swing forward-biased the upper device.
      - major
-     - Collector and cascode base are now apart: the lower device gets vcas less Vbe (0.52 V at ss_hot, printed for every device by the gain_stage bench), and the upper device runs with its base-collector junction forward biased by about 0.18 V. Reverse bias there would need the collectors above vcas, on vcc itself, which failed the supply rows (R5 and the stage's design-failure note on collectors on vcc). The forward bias costs about 0.3 dB of gain a cell at ss_hot and about 0.5 dB of output compression against Vcb = 0 (P1); the test mode's compression print stands beside its levels.
+     - Collector and cascode base are now apart: the lower device gets vcas less Vbe (0.52 V at ss_hot, printed for every device by the gain_stage bench), and the upper device runs with its base-collector junction forward biased by about 0.18 V. Reverse bias there would need the collectors above vcas, on vcc itself, which failed the supply rows for the whole stage (the stage's design-failure note on collectors on vcc), so only the last cell, whose swing is the largest, returns its collector to vcc (V5); the vcc step then moves the chain by 0.43 deg at ss_hot (supply bench). The forward bias costs about 0.3 dB of gain a cell at ss_hot and about 0.5 dB of output compression against Vcb = 0 (P1); the test mode's compression print stands beside its levels.
      - gain_stage bench (cellN_vce1, cellN_vcb1, cellN_vce2, cellN_vcb2); test_mode compression print
    * - R5
      - Stability was checked only as a two-port mu; loops through the shared rail, the bias node and ground were not seen, and the cell current did not fall at ff_cold.
@@ -266,3 +266,45 @@ A review of the four-cell stage with ngspice runs on its netlists at ss_hot (R1 
      - minor
      - Each mirror draws 80 uA, the vcas regulator about 0.1 mW net, and the power row reads the whole at tt.
      - power
+   * - V1
+     - The stage's gain grows from 18.8 dB at ss_hot to 38.7 dB at tt, 40.7 dB at ff_cold and 48.1 dB at the crossing ff_hot_low, and its stability rests on an ideal ground: 1 pH of ground shared between the stage and its ports makes mu -0.62 at tt and -0.93 at ff_cold, and 0.05 fF from input to output makes it -0.13 at ff_cold. At ss_hot mu stays above 1.49 in the same cases.
+     - serious
+     - Not fixed. Each cell has its own decoupled coil return (R5), but the stage is not drawn, so its ground and the coupling between its ports are not known yet. The drawn stage must give each cell its own ground return and be checked with its extracted ground. A bias that holds the gain, not the current, at the fast corners would take most of the 30 dB spread out.
+     - the review's coupling decks at tt, ff_cold and ff_hot_low; no row yet
+   * - V2
+     - The vcas loop had 31.0 deg of phase margin at ff_cold (28.0 to 35.7 deg over 30 samples), against the 45 deg of regulator_stability, because its feed leaves triode at vcc = 1.575 V and raises the loop gain.
+     - major
+     - The Miller cap is 2.7 pF, the amplifier's tail 5 uA, and 1 pF across the sense resistor cancels the pole it makes with the pair's gate. The regulator bench gives 52.1 deg at ff_cold and 49.4 deg at the worst of 30 samples there, and 70.6 deg at tt. The regulator's MIM is 2,476 um2.
+     - regulator_stability
+   * - V3
+     - gain_stage_kick reads rfout 5 to 7 ns after the kick, while the supply loops cross over at 1 to 23 MHz, so it does not see them ring: at ff_cold vcas rang at 26 MHz for five cycles after a 20 uA load step while the row read 5.6e-5.
+     - major
+     - The supply loops are held by their phase margins (regulator_stability, both loops at every corner), and the kick row by the loops at RF through the rails, bias nodes and cells. No load-step row was added.
+     - regulator_stability; gain_stage_kick
+   * - V4
+     - Power under mismatch at tt: vcc current spreads from 8.94 to 11.64 mA over 30 samples (sigma 0.71 mA), so about 8 of 30 samples would draw more than 16 mW, against 15.35 mW nominal. The cells' current follows the rail (sigma 9.9 mV) through the 4 kohm feed, and each mirror's own mismatch.
+     - major
+     - Not fixed. The power row is nominal at tt, as the specification sets it, and is met. A mirror fed from a copy of iref rather than from the rail would cut the spread, at the cost of the tracking that keeps the current up at ss_hot.
+     - power; the review's regulator runs with 30 samples at tt
+   * - V5
+     - The last cell runs at 0.9 mA at ss_cold with its base-collector junction 0.19 V forward, and its output compresses 1 dB near -18 dBm, so a quick code placed at -17 dBm at rfout is compressed by up to 1.3 dB.
+     - major
+     - Upheld, and not fixed in full. The last cell's collector coil now returns to vcc, which gives its cascode device about 50 mV of reverse bias at vcc = 1.425 V and moves its compression point at ss_cold from -18.6 to -17.0 dBm (testmode bench). The strongest quick code still reads 1.3 dB below it there, and test_mode stands on the pending list (the stage's design-failure note on the last cell's compression).
+     - test_mode (pending) at ss_cold; testmode bench (compression_margin_db)
+   * - V6
+     - The pending list still held s21_worst and gain_rail_dropout, and its crossing figures were old.
+     - minor
+     - Both rows left the list, and the crossing rows were restated from the sign-off run.
+     - signoff/pending
+   * - V7
+     - At the crossing ff_hot_low the cells draw 3.25 mA and the pass device keeps 45.6 mV nominal and 20.0 mV in the worst of 30 samples; the rail still moves by at most 0.023 mV for the vcc step.
+     - minor
+     - Not fixed; gain_rail_headroom holds the four corners. It comes with V1: a bias that holds the gain would also hold the current at that crossing.
+     - the review's regulator runs at ff_hot_low
+   * - V8
+     - Chain S11 is -9.58 dB at ff_cold, -9.74 dB at ss_cold_pbcs and -9.83 dB at ff_hot_low, close to -8 dB.
+     - minor
+     - Met; it comes with V1.
+     - s11_worst
+
+The review of the built stage found sound: the worst state at least -10 dB at every corner and crossing it ran (-7.81 dB at ss_hot, -6.42 dB at ss_hot_pbcs, -5.54 dB at ss_cold_pbcs), S11 and S22 under -8 dB everywhere, mu at least 1.089 on an ideal ground everywhere with the kick figure at most 1.25e-3, no ringing inside the cells after a kick into 25 internal nodes at ff_cold, the supply rows (0.71 deg and 0.062 dB at ss_hot), the rail and vcas under 30 samples (rail step at most 0.026 mV, pass margin at least 37.5 mV at ss_hot), and the headroom split: for a 1.2 V rail it is within 0.1 dB of the best split at ss_hot and ss_cold, and the rail itself, not the forward-biased upper device, costs the 1.1 dB a cell against a 1.4 V collector.

@@ -19,7 +19,7 @@ xcell3 a3 c3 rail vcas vss gain_stage_cell3
 xc3 c3 a4 cap_cmim w=2.24u l=2.24u m=1
 xcell4 a4 c4 rail vcas vss gain_stage_cell4
 xc4 c4 a5 cap_cmim w=2.17u l=2.17u m=1
-xcell5 a5 c5 rail vcas vss gain_stage_cell5
+xcell5 a5 c5 rail vcas vcc vss gain_stage_cell5
 
 * output match; the detector's tap sits on out
 xcout c5 out cap_cmim w=3.09u l=3.09u m=1
@@ -47,13 +47,15 @@ xlc c rl coil l={lc}
 xrsh c rl vss rppd w=0.5u l={lsh} b=0 m=1
 .ends gain_section
 
-* last cell: its rsil load holds the output match at every corner, loading ff_cold most and ss_hot least
-.subckt gain_output a c rail vcas vss ls=3p lb=80p lc=80p lsh=50u
+* last cell: its collector returns to vcc, so that its cascode device has reverse bias and the output swing it needs
+* to stay out of compression at ss_cold; its rsil load holds the output match at every corner
+.subckt gain_output a c rail vcas vcc vss ls=3p lb=80p lc=80p lsh=50u
 xls a b coil l={ls}
 xlb a nb coil l={lb}
 xcore b c nb rail vss vcas rl gain_cell
-xlc c rl coil l={lc}
-xrsh c rl vss rsil w=0.5u l={lsh} b=0 m=1
+xlc c vcc coil l={lc}
+xrsh c vcc vss rsil w=0.5u l={lsh} b=0 m=1
+xdec vcc vss cap_cmim w=30u l=30u m=1
 .ends gain_output
 
 * values from the stage model at all four corners, for the most gain at ss_hot
@@ -74,6 +76,6 @@ xs a c rail vcas vss gain_section ls=1.9p lb=358.0p lc=79.9p lsh=16.7u
 xs a c rail vcas vss gain_section ls=1.0p lb=169.6p lc=82.4p lsh=16.4u
 .ends gain_stage_cell4
 
-.subckt gain_stage_cell5 a c rail vcas vss
-xs a c rail vcas vss gain_output ls=1.1p lb=152.3p lc=69.8p lsh=25.6u
+.subckt gain_stage_cell5 a c rail vcas vcc vss
+xs a c rail vcas vcc vss gain_output ls=1.1p lb=152.3p lc=69.8p lsh=25.6u
 .ends gain_stage_cell5
