@@ -15,30 +15,30 @@ Every block is at transistor level on the kit's devices. Coils and line sections
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 84e8e2f (8 cores, 32 minutes, crossings SIGNOFF OPEN, line_core SIGNOFF PASS, phase_shifter SIGNOFF OPEN). They were taken on the schematic leaves with the extracted line core (rfmode=1 on every switch), which signoff reports as "on the schematic" because the other leaves are not drawn. model_agreement compares the Verilog-A model, built from each block's own runs, with that chain. Rows that are not met stand in signoff/pending with their reasons.
+The chain's rows below (fine range, steps, S21, S11, S22, turn and the stretch rows) come from the chain bench in the clean-clone `.ci/run` of commit b8d7573, which rebuilt the gain stage; that run had passed the crossings (SIGNOFF OPEN) and the line core (SIGNOFF PASS) and was still in the chain configuration's mismatch runs when this table was written. Rows marked "single run" come from single-corner `signoff sim` runs of the same commit, and the rest from the clean-clone run of commit 84e8e2f, before the rebuild. Figures were taken on the schematic leaves with the extracted line core (rfmode=1 on every switch), which signoff reports as "on the schematic" because the other leaves are not drawn. model_agreement compares the Verilog-A model, built from each block's own runs, with that chain. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| fine_range | at least 90 deg | 97.6 | 91.4 | ss_hot | met |
-| fine_step_max | at most 12 deg | 7.92 | 8.79 | ss_cold | met |
+| fine_range | at least 90 deg | 95.5 | 91.2 | ss_hot | met |
+| fine_step_max | at most 12 deg | 8.34 | 8.74 | ss_cold | met |
 | fine_step_min | at least 0 deg | 2.75 | 2.57 | ss_hot | met |
 | fine_step_max_mismatch | at most 12 deg | 7.68 to 8.30 | 9.17 | ss_cold, sample 11 | met in all 120 samples |
 | fine_step_min_mismatch | at least 0 deg | 2.48 to 2.82 | 2.37 | ss_cold, sample 24 | met in all 120 samples |
-| s21_worst | at least -10 dB | +9.81 | -11.15 | ss_hot | missed, pending (-1.25 at ss_cold, +25.5 at ff_cold) |
-| s11_worst | at most -8 dB | -12.1 | -9.60 | ff_cold | met |
-| s22_worst | at most -8 dB | -11.7 | -9.62 | ff_cold | met |
-| turn_typical, turn_corners | at most 12 deg | 7.92 | 8.79 | ss_cold | met |
-| supply_phase | at most 1.5 deg | 0.19 | 0.71 | ss_hot | met |
-| supply_gain | at most 0.3 dB | 0.031 | 0.061 | ss_hot | met |
-| detector_slope | at least 2 mV/dB | 5.46 | 2.73 | ss_hot | met |
-| power | at most 16 mW | 14.97 | | tt | met |
-| gain_stage_stability | at least 1 | 1.066 | 1.063 | ff_cold | met |
+| s21_worst | at least -10 dB | +15.8 | -7.41 | ss_hot | met (-2.93 at ss_cold, +20.8 at ff_cold) |
+| s11_worst | at most -8 dB | -12.1 | -9.58 | ff_cold | met |
+| s22_worst | at most -8 dB | -12.4 | -10.1 | ss_hot | met |
+| turn_typical, turn_corners | at most 12 deg | 8.34 | 8.74 | ss_cold | met |
+| supply_phase | at most 1.5 deg | | 0.71 | ss_hot | met (single run; vcc step 0.43 deg) |
+| supply_gain | at most 0.3 dB | | 0.062 | ss_hot | met (single run) |
+| detector_slope | at least 2 mV/dB | 5.24 | 3.41 | ss_hot | met (single runs of the detector bench on the new tap) |
+| power | at most 16 mW | 15.34 | | tt | met (single run) |
+| gain_stage_stability | at least 1 | 1.096 | 1.091 | ff_cold | met (single runs) |
 | gate_rail_stability | at least 45 deg | 53.5 | 47.3 | ff_cold | met |
-| test_mode | at least 8 | 8 | 8 | every corner | met; reading errors at most 0.26, 0.78, 0.56 and 0.26 dB at tt, ss_hot, ss_cold and ff_cold |
+| test_mode | at least 8 | | 3 | ss_cold | missed, pending (5 of 8 at ss_hot, 8 of 8 at ff_cold; single runs) |
 | model_agreement | at most 3 deg | 0.00002 | 0.00003 | ff_cold | met (model against the chain) |
 | logic_bench, flow_setup, flow_hold, flow_violations | | 0, 4.62 ns, 0.125 ns, 0 | | | met |
-| gain_spread (stretch) | at most 5 dB | 10.4 | 12.8 | ss_cold | missed |
-| fine_range_band (stretch) | at least 90 deg | 88.9 | 83.9 | ss_hot | missed |
+| gain_spread (stretch) | at most 5 dB | 10.4 | 12.9 | ss_cold | missed |
+| fine_range_band (stretch) | at least 90 deg | 89.5 | 84.8 | ss_hot | missed |
 
 The project's own rows beside the locked ones, in the same run, are gate_rail_startup (vgh at least 0.991 V, at ss_cold, 3 us after a 200 ns vdd ramp), regulator_stability (65.4 deg at ff_cold to 91.4 at ss_hot), gain_rail_startup (the gain stage's rail within 0.3 uV of its operating point after 200 ns and 1 ms vcc ramps at every corner), atest_read_delay (0.072 to 0.098 us against 0.2 us), model_turn (the model's turn gap, 7.7 to 8.8 deg against 12 deg) and model_sweep (the full test on the model reads 64 of 64 codes within 1 dB at every corner, with 42 to 62 of them below the detector's range of -20 dBm; the record of the sweep in doc/ gives every code). In the quick test the tone steps chose -39, -18, -30 and -51 dBm at tt, ss_hot, ss_cold and ff_cold, and the code with the most gain read at least 5.4 dB below the gain stage's output 1 dB compression point. The drawn core passes DRC and LVS and meets its bank ratio row, and takes 11,504 um2. The crossings configuration runs the chain at three crossings of the corners, where the fine range (76.9 to 86.6 deg) and the turn gap (15.3 deg at ss_hot_pbcs) stay pending. Every block's short bench was also run at six crossings on commit 3b7a65b, and every other figure there meets its limit. Three changes to the line, each drawn and extracted, did not bring ss_hot_pbcs to 90 deg, and the combination that does costs 8.2 dB in the worst state at ss_hot. The crossings record in doc/ gives every run.
 
