@@ -203,7 +203,7 @@ Host requirements
    * - code pins
      - vdd logic levels, static in normal operation; the test mode drives the switches from the sequencer
 
-Power at tt with the test mode off is 15.34 mW in all, within the specification's 16 mW (power bench, single run of commit b8d7573).
+Power at tt with the test mode off is 15.34 mW in all, within the specification's 16 mW (power bench, single run before the last cell's collector moved to vcc, which moves no current).
 
 Figures
 -------
