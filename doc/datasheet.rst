@@ -67,7 +67,7 @@ Switch gates are driven from an internal 1.0 V rail (vgh), regulated from vdd, s
 
 The gain stage has five npn13G2 cascode cells. Their collectors and current mirrors run from an internal 1.20 V rail through a 15 mm hv PMOS pass device, and their cascode bases from vcas at 1.375 V, a shunt regulator that returns its spare current to the rail. Both are set by iref through resistor ratios, and the two regulators hold 2,476 um2 of MIM. Each cell's current rises at the slow hot corner, where the stage has the least gain, and falls at the fast cold corner, where it has the most.
 
-.. list-table:: Gain stage at 140 GHz (gain between 50 ohm ports loaded as in the chain, gain_stage bench; vcc current of the stage with its regulators, regulator bench; single-corner runs on the schematic leaves)
+.. list-table:: Gain stage at 140 GHz (gain between 50 ohm ports loaded as in the chain, gain_stage bench, and the chain's worst state, chain bench, both in the clean-clone run of commit b8d7573; vcc current of the stage with its regulators, regulator bench in a single-corner run)
    :header-rows: 1
 
    * - Corner
@@ -76,17 +76,17 @@ The gain stage has five npn13G2 cascode cells. Their collectors and current mirr
      - vcc current (mA)
      - Stage power (mW)
    * - tt
-     - 38.7
+     - 38.9
      - +15.8
      - 9.93
      - 14.9
    * - ss_hot
-     - 19.0
+     - 19.2
      - -7.41
      - 10.93
      - 15.6
    * - ss_cold
-     - 23.1
+     - 23.2
      - -2.93
      - 4.84
      - 6.9
@@ -96,7 +96,7 @@ The gain stage has five npn13G2 cascode cells. Their collectors and current mirr
      - 6.37
      - 10.0
 
-The chain's worst state comes from the chain bench in the clean-clone run of commit b8d7573. The stage gain at ss_hot and ss_cold is the testmode bench's stage_gain_db of that commit, at ff_cold the gain_stage bench's s21_db of that commit, and at tt the gain_stage bench's s21_db before the last cell's collector moved to vcc; the vcc currents are from the regulator bench before the last cell's collector moved to vcc, which moves no current.
+The vcc currents were read before the last cell's collector moved from the rail to vcc, which moves no current.
 
 The state table gives the phase lag behind code 0 and the gain of every state at 140 GHz at tt and at ss_hot, the corner with the least gain and the shortest fine range, and each state's mismatch spread: the standard deviation of its phase lag behind code 0 over the fine bench's 30 mismatch samples of the extracted core at tt. The table and the plots are written by `make datasheet` from the chain bench at tt and ss_hot and the fine bench's 120 samples. The phase lag grows by about 6.5 degrees a fine step, and code[4] adds about 95 degrees.
 

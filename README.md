@@ -15,24 +15,24 @@ Every block is at transistor level on the kit's devices. Coils and line sections
 
 ## Results
 
-The chain's rows below (fine range, steps, S21, S11, S22, turn and the stretch rows) come from the chain bench in the clean-clone `.ci/run` of commit b8d7573, which rebuilt the gain stage; that run had passed the crossings (SIGNOFF OPEN) and the line core (SIGNOFF PASS) and was still in the chain configuration's mismatch runs when this table was written. Rows marked "single run" come from single-corner `signoff sim` runs of the same commit, and the rest from the clean-clone run of commit 84e8e2f, before the rebuild. Figures were taken on the schematic leaves with the extracted line core (rfmode=1 on every switch), which signoff reports as "on the schematic" because the other leaves are not drawn. model_agreement compares the Verilog-A model, built from each block's own runs, with that chain. Rows that are not met stand in signoff/pending with their reasons.
+The chain's rows below (fine range, steps, S21, S11, S22, turn and the stretch rows) come from the chain bench in the clean-clone `.ci/run` of commit b8d7573, which rebuilt the gain stage; that run had passed the crossings (SIGNOFF OPEN) and the line core (SIGNOFF PASS) and was still in the chain configuration's mismatch runs when this table was written. The fine bench's 120 mismatch runs, the detector, supply and gain_stage benches come from the same run, rows marked "single run" from single-corner `signoff sim` runs of the same commit, and the rest from the clean-clone run of commit 84e8e2f, before the rebuild. Figures were taken on the schematic leaves with the extracted line core (rfmode=1 on every switch), which signoff reports as "on the schematic" because the other leaves are not drawn. model_agreement compares the Verilog-A model, built from each block's own runs, with that chain. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
 | fine_range | at least 90 deg | 95.5 | 91.2 | ss_hot | met |
 | fine_step_max | at most 12 deg | 8.34 | 8.74 | ss_cold | met |
 | fine_step_min | at least 0 deg | 2.75 | 2.57 | ss_hot | met |
-| fine_step_max_mismatch | at most 12 deg | 7.68 to 8.30 | 9.17 | ss_cold, sample 11 | met in all 120 samples |
-| fine_step_min_mismatch | at least 0 deg | 2.48 to 2.82 | 2.37 | ss_cold, sample 24 | met in all 120 samples |
+| fine_step_max_mismatch | at most 12 deg | | 9.44 | ss_cold, sample 16 | met in all 120 samples |
+| fine_step_min_mismatch | at least 0 deg | | 1.44 | tt, sample 16 | met in all 120 samples |
 | s21_worst | at least -10 dB | +15.8 | -7.41 | ss_hot | met (-2.93 at ss_cold, +20.8 at ff_cold) |
 | s11_worst | at most -8 dB | -12.1 | -9.58 | ff_cold | met |
 | s22_worst | at most -8 dB | -12.4 | -10.1 | ss_hot | met |
 | turn_typical, turn_corners | at most 12 deg | 8.34 | 8.74 | ss_cold | met |
-| supply_phase | at most 1.5 deg | | 0.71 | ss_hot | met (single run; vcc step 0.43 deg) |
-| supply_gain | at most 0.3 dB | | 0.062 | ss_hot | met (single run) |
-| detector_slope | at least 2 mV/dB | 5.24 | 3.41 | ss_hot | met (single runs of the detector bench on the new tap) |
+| supply_phase | at most 1.5 deg | 0.31 | 0.71 | ss_hot | met (ss_hot a single run; vcc step 0.43 deg there) |
+| supply_gain | at most 0.3 dB | 0.022 | 0.062 | ss_hot | met (ss_hot a single run) |
+| detector_slope | at least 2 mV/dB | 5.24 | 3.41 | ss_hot | met |
 | power | at most 16 mW | 15.34 | | tt | met (single run) |
-| gain_stage_stability | at least 1 | 1.096 | 1.091 | ff_cold | met (single runs) |
+| gain_stage_stability | at least 1 | 1.095 | 1.091 | ff_cold | met |
 | gate_rail_stability | at least 45 deg | 53.5 | 47.3 | ff_cold | met |
 | test_mode | at least 8 | | 3 | ss_cold | missed, pending (5 of 8 at ss_hot, 8 of 8 at ff_cold; single runs) |
 | model_agreement | at most 3 deg | 0.00002 | 0.00003 | ff_cold | met (model against the chain) |
