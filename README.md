@@ -15,7 +15,7 @@ Every block is at transistor level on the kit's devices. Coils and line sections
 
 ## Results
 
-The chain's rows below (fine range, steps, S21, S11, S22, turn and the stretch rows) come from the chain bench in the clean-clone `.ci/run` of commit b8d7573, which rebuilt the gain stage; that run had passed the crossings (SIGNOFF OPEN) and the line core (SIGNOFF PASS) and was still in the chain configuration's mismatch runs when this table was written. The fine bench's 120 mismatch runs, the detector, supply and gain_stage benches come from the same run, rows marked "single run" from single-corner `signoff sim` runs of the same commit, and the rest from the clean-clone run of commit 84e8e2f, before the rebuild. Figures were taken on the schematic leaves with the extracted line core (rfmode=1 on every switch), which signoff reports as "on the schematic" because the other leaves are not drawn. model_agreement compares the Verilog-A model, built from each block's own runs, with that chain. Rows that are not met stand in signoff/pending with their reasons.
+The chain's rows below (fine range, steps, S21, S11, S22, turn and the stretch rows) come from the chain bench in the clean-clone `.ci/run` of commit b8d7573, which rebuilt the gain stage; that run took 56 minutes on 8 cores and ended with SIGNOFF OPEN on the crossings and on the chain (test_mode pending) and SIGNOFF PASS on the line core. The fine bench's 120 mismatch runs, the detector, supply and gain_stage benches come from the same run, rows marked "single run" from single-corner `signoff sim` runs of the same commit, and the rest from the clean-clone run of commit 84e8e2f, before the rebuild. Figures were taken on the schematic leaves with the extracted line core (rfmode=1 on every switch), which signoff reports as "on the schematic" because the other leaves are not drawn. model_agreement compares the Verilog-A model, built from each block's own runs, with that chain. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
