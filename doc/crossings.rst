@@ -61,7 +61,7 @@ The cases that failed, and what became of them, are listed first. Cases kept as 
    * - fine range short of 90 deg
      - ss_hot_pbcs, ss_cold_pbcs, ff_hot_low
      - 76.9, 86.6 and 85.7 deg
-     - not mended; row fine_range_crossings, pending. The range follows cap_cmim and falls with slow, hot switches. Three lines built and run at the crossing reached at most 88.0 deg, and the combination that reaches 91.4 deg costs 8.2 dB in the worst state at ss_hot, where s21_worst already binds (Fine range at the cap bcs crossings, in the design failures).
+     - not mended; row fine_range_crossings, pending. The range follows cap_cmim and falls with slow, hot switches. At 85 C it is also short of 90 deg with passives at the transistors' own corner: with typical transistors at the low supplies, and with fast transistors at either supply. Three lines built and run at the crossing reached at most 88.0 deg, and the combination that reaches 91.4 deg costs 8.2 dB in the worst state at ss_hot, where s21_worst already binds (Fine range at the cap bcs crossings, in the design failures).
    * - turn gap over 12 deg
      - ss_hot_pbcs
      - 15.3 deg

@@ -196,6 +196,8 @@ Host requirements
      - 100 uA sunk by the IP, made as a 1.2 V bandgap voltage across 12 kohm of rppd; the pin sits at 0.86 to 0.98 V over the corners
    * - rfin, rfout
      - 50 ohm source and load; both pins are DC blocked or held at 0 V inside
+   * - vss
+     - joins the ground of the rfin source and of the rfout load at one point, with no inductance shared between the IP's vss and the ground of its ports, as in every bench of the IP; the chain is stable with that ground, and a ground inductance shared by the IP and its ports makes it oscillate near 140 GHz at the fast corners, where the gain stage has its most gain
    * - tone source (test)
      - 140 GHz from 50 ohm into rfin, -54 to -3 dBm available in 3 dB steps, held while the codes are stepped
    * - tester (test)

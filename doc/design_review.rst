@@ -269,7 +269,7 @@ A review of the four-cell stage with ngspice runs on its netlists at ss_hot (R1 
    * - V1
      - The stage's gain grows from 18.8 dB at ss_hot to 38.7 dB at tt, 40.7 dB at ff_cold and 48.1 dB at the crossing ff_hot_low, and its stability rests on an ideal ground: 1 pH of ground shared between the stage and its ports makes mu -0.62 at tt and -0.93 at ff_cold, and 0.05 fF from input to output makes it -0.13 at ff_cold. At ss_hot mu stays above 1.49 in the same cases.
      - serious
-     - Not fixed. Each cell has its own decoupled coil return (R5), but the stage is not drawn, so its ground and the coupling between its ports are not known yet. The drawn stage must give each cell its own ground return and be checked with its extracted ground. A bias that holds the gain, not the current, at the fast corners would take most of the 30 dB spread out.
+     - Not fixed. Each cell has its own decoupled coil return (R5), but the stage is not drawn, so its ground and the coupling between its ports are not known yet. The drawn stage must give each cell its own ground return and be checked with its extracted ground. A bias that holds the gain, not the current, at the fast corners would take most of the 30 dB spread out. The host requirements ask that vss join the ports' ground at one point, with no inductance shared.
      - the review's coupling decks at tt, ff_cold and ff_hot_low; no row yet
    * - V2
      - The vcas loop had 31.0 deg of phase margin at ff_cold (28.0 to 35.7 deg over 30 samples), against the 45 deg of regulator_stability, because its feed leaves triode at vcc = 1.575 V and raises the loop gain.
