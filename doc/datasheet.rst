@@ -3,7 +3,7 @@
 
 The phase shifter sets the phase of one receive element at 140 GHz in 64 states. A fine section, an artificial line of four sections loaded by switched cap_cmim banks, covers just over 90 degrees in 16 steps, and two coarse bits add 90 and 180 degrees. Five npn13G2 cascode cells, their collectors on one regulated rail and their cascode bases on a second, make up the loss of the passive sections. A test mode lets a tester that reads only DC check every state with a 140 GHz tone that the host injects.
 
-Every figure in this manual names its source and the run that made it. "Schematic" means the transistor-level netlists of the leaf cells with lumped coils (Q = 15) and estimated wire loads, "extracted" that the line core in them is its extracted layout (rfmode=1 on every switch), and "model" the Verilog-A model built from those netlists. Unless a figure says otherwise it comes from the schematic leaves with the extracted line core, in the clean-clone `.ci/run` of commit 84e8e2f.
+Every figure in this manual names its source and the run that made it. "Schematic" means the transistor-level netlists of the leaf cells with lumped coils (Q = 15) and estimated wire loads, "extracted" that the line core in them is its extracted layout (rfmode=1 on every switch), and "model" the Verilog-A model built from those netlists. Unless a figure says otherwise it comes from the schematic leaves with the extracted line core, in the clean-clone `.ci/run` of commit 79b5b9c.
 
 Pins
 ----
@@ -56,7 +56,7 @@ Pins
      -
      - 1.2 V +-10% (switches, logic), 1.5 V +-5% (HBTs), ground
 
-The host must make iref as its bandgap voltage (1.2 V) across an rppd resistor of 12 kohm, because the IP turns iref back into voltages with rppd resistors and relies on the two tracking. The pin sits at 0.86 to 0.98 V over the corners (0.92 V at tt), and the host's current source must keep working there.
+The host must make iref as its bandgap voltage (1.2 V) across an rppd resistor of 12 kohm, because the IP turns iref back into voltages with rppd resistors and relies on the two tracking. The pin sits at 0.92 V at tt (power bench) and at 0.86 to 0.98 V over the corners (the design review's gate rail runs), and the host's current source must keep working there.
 
 Normal operation
 ----------------
@@ -67,7 +67,7 @@ Switch gates are driven from an internal 1.0 V rail (vgh), regulated from vdd, s
 
 The gain stage has five npn13G2 cascode cells. Their collectors and current mirrors run from an internal 1.20 V rail through a 15 mm hv PMOS pass device, and their cascode bases from vcas at 1.375 V, a shunt regulator that returns its spare current to the rail. Both are set by iref through resistor ratios, and the two regulators hold 2,476 um2 of MIM. Each cell's current rises at the slow hot corner, where the stage has the least gain, and falls at the fast cold corner, where it has the most.
 
-.. list-table:: Gain stage at 140 GHz (gain between 50 ohm ports loaded as in the chain, gain_stage bench, and the chain's worst state, chain bench, both in the clean-clone run of commit b8d7573; vcc current of the stage with its regulators, regulator bench in a single-corner run)
+.. list-table:: Gain stage at 140 GHz (gain between 50 ohm ports loaded as in the chain, gain_stage bench; the chain's worst state, chain bench; vcc current of the stage with its regulators, regulator bench)
    :header-rows: 1
 
    * - Corner
@@ -93,12 +93,10 @@ The gain stage has five npn13G2 cascode cells. Their collectors and current mirr
    * - ff_cold
      - 40.8
      - +20.8
-     - 6.37
+     - 6.36
      - 10.0
 
-The vcc currents were read before the last cell's collector moved from the rail to vcc, which moves no current.
-
-The state table gives the phase lag behind code 0 and the gain of every state at 140 GHz at tt and at ss_hot, the corner with the least gain and the shortest fine range, and each state's mismatch spread: the standard deviation of its phase lag behind code 0 over the fine bench's 30 mismatch samples of the extracted core at tt. The table and the plots are written by `make datasheet` from the chain bench at tt and ss_hot and the fine bench's 120 samples. The phase lag grows by about 6.5 degrees a fine step, and code[4] adds about 95 degrees.
+The state table gives the phase lag behind code 0 and the gain of every state at 140 GHz at tt and at ss_hot, the corner with the least gain and the shortest fine range, and each state's mismatch spread: the standard deviation of its phase lag behind code 0 over the fine bench's 30 mismatch samples of the extracted core at tt. The table and the plots are written by `make datasheet` from the chain bench at tt and ss_hot and the fine bench's 120 samples. At tt the phase lag grows by about 6.8 degrees a fine step, and code[4] adds about 97 degrees.
 
 .. include:: state_table.rst
 
@@ -117,7 +115,7 @@ The model is a cascade of one two-port a block (bit180, fine_line, bit90, gain_s
 
 To use it, compile model/blocks.va with OpenVAF (`make model` writes build/model/blocks.osdi), load it with `pre_osdi` in ngspice, include the corner's tables.spice and place one state_N subcircuit. The cards hold at 140 GHz alone. Several entries are negative capacitances, so the model serves AC analysis at 140 GHz and neither a transient nor a sweep of frequency.
 
-.. list-table:: Model against the transistor chain at 140 GHz, over the 64 states (model bench, commit 84e8e2f)
+.. list-table:: Model against the transistor chain at 140 GHz, over the 64 states (model bench)
    :header-rows: 1
 
    * - Corner
@@ -125,28 +123,28 @@ To use it, compile model/blocks.va with OpenVAF (`make model` writes build/model
      - Largest gain difference (dB)
      - Largest coupling between the blocks' ports (dB)
    * - tt
-     - 0.00002
-     - 0.000002
-     - -144
-   * - ss_hot
-     - 0.00001
-     - 0.000001
-     - -160
-   * - ss_cold
-     - 0.00001
-     - 0.000001
-     - -153
-   * - ff_cold
+     - 0.0005
      - 0.00003
-     - 0.000005
-     - -134
+     - -96
+   * - ss_hot
+     - 0.00004
+     - 0.000003
+     - -122
+   * - ss_cold
+     - 0.00002
+     - 0.00002
+     - -109
+   * - ff_cold
+     - 0.0008
+     - 0.00005
+     - -91
 
-The limit of model_agreement is 3 degrees. The blocks meet only at their RF ports, and their coupling through the shared bias and supplies is below -130 dB at 140 GHz, so a cascade of the blocks' two-ports gives the chain's states within rounding. The model's own 64 states are also held to the turn limit of the specification (model_turn, at most 12 degrees): 7.9, 7.7, 8.8 and 7.9 degrees at tt, ss_hot, ss_cold and ff_cold, the same as the chain's.
+The limit of model_agreement is 3 degrees. The blocks meet only at their RF ports, and their coupling through the shared bias and supplies is below -90 dB at 140 GHz, so a cascade of the blocks' two-ports gives the chain's states within rounding. The model's own 64 states are also held to the turn limit of the specification (model_turn, at most 12 degrees): 8.3, 7.7, 8.7 and 7.7 degrees at tt, ss_hot, ss_cold and ff_cold, the same as the chain's.
 
 Test mode
 ---------
 
-The test checks each state's gain through the detector at the chain output. It cannot see phase, so a fault that moves phase and not gain passes it. A stuck 180 degree bit is one: each code and the code 32 above it differ in gain by at most 0.66 dB at any corner (chain bench), inside the test's 1 dB. The chain's gain at code 0 moves by about 31 dB between the slow hot and the fast cold corner (+1.9 dB at ss_hot, +32.8 dB at ff_cold), far more than the detector's range of -20 to -5 dBm at rfout, so the tone is set for each part before the codes are stepped. The procedure is:
+The test checks each state's gain through the detector at the chain output. It cannot see phase, so a fault that moves phase and not gain passes it. A stuck 180 degree bit is one: each code and the code 32 above it differ in gain by at most 0.73 dB at any corner (chain bench), inside the test's 1 dB. The chain's gain at code 0 moves by about 24 dB between the slow hot and the fast cold corner (+5.0 dB at ss_hot, +28.8 dB at ff_cold), far more than the detector's range of -20 to -5 dBm at rfout, so the tone is set for each part before the codes are stepped. The procedure is:
 
 1. Apply vdd, vcc and iref, and a 140 GHz tone source on rfin, with the tone off.
 2. Pulse rst_n low and release it with tck low. The sequencer holds an unknown step count until rst_n has fallen once.
@@ -162,7 +160,7 @@ The test checks each state's gain through the detector at the chain output. It c
    * - Item
      - Value
    * - reference code
-     - 0 (the reference state, the quick code with the most gain)
+     - 0 (the reference state; code 32, or 48 at ff_cold, has up to 0.5 dB more gain, chain bench)
    * - first level
      - -54 dBm available from 50 ohm
    * - step
@@ -172,13 +170,13 @@ The test checks each state's gain through the detector at the chain output. It c
    * - stop at
      - code 0 at -20 dBm or more at rfout
 
-The host must provide the tone at 140 GHz from a 50 ohm source, settable over these levels and held at the chosen level while the codes are stepped, and the tester must hold the part's detector transfer (atest's rise over the tone-off reading against the power at rfout), by which every reading, those of step 5 included, is turned into power at rfout. Code 0 then reads between -20 and -17 dBm at rfout. The quick codes span up to about 13 dB of gain, so the weakest reads no lower than about -33 dBm, inside the transfer that the tester holds (-36 to 0 dBm), and the code with the most gain reads at least 5.4 dB below the gain stage's output 1 dB compression point (testmode bench, at ss_hot). The chain's gain moves by more than 45 dB from ss_hot to ff_cold, which the 18 levels cover.
+The host must provide the tone at 140 GHz from a 50 ohm source, settable over these levels and held at the chosen level while the codes are stepped, and the tester must hold the part's detector transfer (atest's rise over the tone-off reading against the power at rfout), by which every reading, those of step 5 included, is turned into power at rfout. Code 0 then reads between -20 and -17 dBm at rfout. The quick codes span up to about 13 dB of gain (12.9 dB at ss_cold, chain bench), so the weakest reads no lower than about -33 dBm, inside the transfer that the tester holds (-36 to 0 dBm). The code with the most gain reads 4.7 dB below the gain stage's output 1 dB compression point at ss_hot and 7.8 dB below it at ff_cold, but only 1.3 dB below it at ss_cold, where the strong codes are compressed (testmode bench; the test_mode row is not met, see Figures). The 18 levels span 51 dB, and the tone settles at -21, -27 and -48 dBm at ss_hot, ss_cold and ff_cold (testmode bench).
 
-Each reading is judged by its difference from the tone-off reading. atest is an emitter follower into the tester's pin load (20 pF, 1 Mohm): after the detector's level steps by 300 mV, atest comes within 0.1 mV of its new level in 27 ns rising and 98 ns falling at the slowest corner (test_buffer bench), so the tester reads each code no sooner than 0.2 us after the tck edge that applies it. The detector's own output settles within a 4 ns tester cycle (testmode bench).
+Each reading is judged by its difference from the tone-off reading. atest is an emitter follower into the tester's pin load (20 pF, 1 Mohm): after the detector's level steps by 300 mV, atest comes within 0.1 mV of its new level in 27 ns rising and 98 ns falling at the slowest corner (test_buffer bench), so the tester reads each code no sooner than 0.2 us after the tck edge that applies it. At ss_hot the detector's own output has not settled within the testmode bench's 4 ns cycle when the weak codes are read, and they read up to 1.3 dB low there (testmode bench; pending list).
 
-The full test was also run on the model at each corner (the record "64-code test sweep on the model" in the documents): the sequencer's full test in Icarus gives the code order, the tone is set as in step 5, and each code's level at rfout, the tone plus the model's gain, is read back through the detector's transfer at that corner. Every code reads within 1 dB at every corner. The tone settles at -39, -21, -30 and -51 dBm at tt, ss_hot, ss_cold and ff_cold, and the weakest code then lies at -29.2, -32.2, -31.3 and -25.5 dBm at rfout: 56, 62, 56 and 42 of the 64 codes lie below the detector's range of -20 dBm. At ss_hot the detector's transfer rises by 0.24 mV/dB between -34 and -31 dBm (the model bench's transfer run), so a tester offset of a quarter of a mV is a 1 dB misreading there. The sweep has no tester offset and does not show that error.
+The full test was also run on the model at each corner (the record "64-code test sweep on the model" in the documents): the sequencer's full test in Icarus gives the code order, the tone is set as in step 5, and each code's level at rfout, the tone plus the model's gain, is read back through the detector's transfer at that corner. Every code reads within 1 dB at every corner. The tone settles at -45, -24, -27 and -48 dBm at tt, ss_hot, ss_cold and ff_cold, and the weakest code then lies at -29.2, -31.4, -29.9 and -27.2 dBm at rfout: 56, 58, 48 and 52 of the 64 codes lie below the detector's range of -20 dBm. At ss_hot the detector's transfer rises by 0.40 mV/dB between -33 and -30 dBm (the model bench's transfer run), so a tester offset of 0.4 mV is a 1 dB misreading there. The sweep has no tester offset and does not show that error.
 
-The testmode bench, which judges the quick test in the sign-off runs, runs the sequence at a 250 MHz tck, reads the detector over the last 1 ns of each 4 ns cycle, ending 100 ps before the next edge, and requires the two halves of that window to agree within 0.25 dB. It starts with test_en high and the detector biased from the operating point, as after a long wait in test mode, and takes the tone-off reading 3 to 4 ns into the run. To shorten its longest run, the bench runs the eight codes in two parts side by side, each from reset: the first reads the first four codes, and the second steps the sequencer past the first three on fast tck edges as the tone comes on, applies the fourth on the tester clock, and reads the last four, so that every code read follows a whole cycle of the code before it, as in one run. Each part's readings count from its own tone-off reading. The detector's level keeps rising for tens of nanoseconds after the tone comes on: in that bench the second part's codes, read after 12 ns less of the tone than in one run, read up to 0.27 dB lower (ss_hot, code 47). On a tester the tone stays on from step 5, so the readings of step 6 have settled further than the bench's. It runs the levels of step 5 from the one below the first at which the chain's AC gain at code 0 puts rfout inside the detector's range, that level and the next side by side, then stepping up from there, or down while the lowest level run still reads in range; every lower level reads lower still, since the chain is linear there and the detector's transfer rises with power, so the levels run show the level that the host, starting at the first, would keep. At each level it reads the detector 0.9 to 1.3 ns after the tone comes on. It also prints the power at rfout of the quick code with the most gain beside the gain stage's output power at 1 dB compression, taken from a tone swept from -75 dBm in 4 dB steps into the stage alone with rfout loaded as in the chain.
+The testmode bench, which judges the quick test in the sign-off runs, runs the sequence at a 250 MHz tck, reads the detector over the last 1 ns of each 4 ns cycle, ending 100 ps before the next edge, and requires the two halves of that window to agree within 0.25 dB. It starts with test_en high and the detector biased from the operating point, as after a long wait in test mode, and takes the tone-off reading 3 to 4 ns into the run. To shorten its longest run, the bench runs the eight codes in two parts side by side, each from reset: the first reads the first four codes, and the second steps the sequencer past the first three on fast tck edges as the tone comes on, applies the fourth on the tester clock, and reads the last four, so that every code read follows a whole cycle of the code before it, as in one run. Each part's readings count from its own tone-off reading. The detector's level keeps rising for tens of nanoseconds after the tone comes on: in that bench the second part's codes, read after 12 ns less of the tone than in one run, read up to 0.27 dB lower at ss_hot with the four-cell stage (design-failure note "Test-mode bench the longest of the run"); that comparison was not run again with the present stage. On a tester the tone stays on from step 5, so the readings of step 6 have settled further than the bench's. It runs the levels of step 5 from the one below the first at which the chain's AC gain at code 0 puts rfout inside the detector's range, that level and the next side by side, then stepping up from there, or down while the lowest level run still reads in range; every lower level reads lower still, since the chain is linear there and the detector's transfer rises with power, so the levels run show the level that the host, starting at the first, would keep. At each level it reads the detector 0.9 to 1.3 ns after the tone comes on. It also prints the power at rfout of the quick code with the most gain beside the gain stage's output power at 1 dB compression, taken from a tone swept from -75 dBm in 4 dB steps into the stage alone with rfout loaded as in the chain.
 
 Host requirements
 -----------------
@@ -189,9 +187,9 @@ Host requirements
    * - Item
      - Requirement
    * - vdd
-     - 1.2 V +-10%, 0.30 mA at tt (switch drivers, gate rail, logic)
+     - 1.2 V +-10%, 0.30 mA at tt (switch drivers, gate rail, logic; power bench)
    * - vcc
-     - 1.5 V +-5%, 9.93 mA at tt (gain stage; the detector and the test buffer in test mode)
+     - 1.5 V +-5%, 9.93 mA at tt (gain stage; the detector and the test buffer in test mode; power bench)
    * - iref
      - 100 uA sunk by the IP, made as a 1.2 V bandgap voltage across 12 kohm of rppd; the pin sits at 0.86 to 0.98 V over the corners
    * - rfin, rfout
@@ -205,12 +203,12 @@ Host requirements
    * - code pins
      - vdd logic levels, static in normal operation; the test mode drives the switches from the sequencer
 
-Power at tt with the test mode off is 15.34 mW in all, within the specification's 16 mW (power bench, single run before the last cell's collector moved to vcc, which moves no current).
+Power at tt with the test mode off is 15.35 mW in all, within the specification's 16 mW (power bench).
 
 Figures
 -------
 
-Every figure below comes from the clean-clone `.ci/run` of commit 84e8e2f, taken on the schematic leaves with the extracted line core (rfmode=1 on every switch), except the model's rows, which compare the model with the same chain. Limits are those of the specification, and the project's own rows follow the table.
+Every figure below comes from the clean-clone `.ci/run` of commit 79b5b9c, taken on the schematic leaves with the extracted line core (rfmode=1 on every switch), except the model's rows, which compare the model with the same chain. Limits are those of the specification, and the project's own rows follow the table.
 
 .. list-table::
    :header-rows: 1
@@ -223,86 +221,86 @@ Every figure below comes from the clean-clone `.ci/run` of commit 84e8e2f, taken
      - Status
    * - fine_range
      - at least 90 deg
-     - 97.6
-     - 91.4
+     - 95.5
+     - 91.2
      - ss_hot
      - met
    * - fine_step_max
      - at most 12 deg
-     - 7.92
-     - 8.79
+     - 8.34
+     - 8.84
      - ss_cold
      - met
    * - fine_step_min
      - at least 0 deg
-     - 2.75
-     - 2.57
-     - ss_hot
+     - 2.08
+     - 2.08
+     - tt
      - met
    * - fine_step_max_mismatch
      - at most 12 deg
-     - 7.68 to 8.30
-     - 9.17
-     - ss_cold, sample 11
+     - 7.93 to 8.91
+     - 9.44
+     - ss_cold, sample 16
      - met in all 120 samples
    * - fine_step_min_mismatch
      - at least 0 deg
-     - 2.48 to 2.82
-     - 2.37
-     - ss_cold, sample 24
+     - 1.44 to 2.66
+     - 1.44
+     - tt, sample 16
      - met in all 120 samples
    * - s21_worst
      - at least -10 dB
-     - +9.81
-     - -11.15
+     - +15.8
+     - -7.41
      - ss_hot
-     - missed, pending (-1.25 at ss_cold, +25.5 at ff_cold)
+     - met (-2.93 at ss_cold, +20.8 at ff_cold)
    * - s11_worst
      - at most -8 dB
      - -12.1
-     - -9.60
+     - -9.58
      - ff_cold
      - met
    * - s22_worst
      - at most -8 dB
-     - -11.7
-     - -9.62
-     - ff_cold
+     - -12.4
+     - -10.1
+     - ss_hot
      - met
    * - turn_typical, turn_corners
      - at most 12 deg
-     - 7.92
-     - 8.79
+     - 8.34
+     - 8.74
      - ss_cold
      - met
    * - supply_phase
      - at most 1.5 deg
-     - 0.19
+     - 0.31
      - 0.71
      - ss_hot
      - met
    * - supply_gain
      - at most 0.3 dB
-     - 0.031
-     - 0.061
+     - 0.022
+     - 0.062
      - ss_hot
      - met
    * - detector_slope
      - at least 2 mV/dB
-     - 5.46
-     - 2.73
+     - 5.24
+     - 3.41
      - ss_hot
      - met
    * - power
      - at most 16 mW
-     - 14.97
+     - 15.35
      -
      - tt
      - met
    * - gain_stage_stability
      - at least 1
-     - 1.066
-     - 1.063
+     - 1.095
+     - 1.091
      - ff_cold
      - met
    * - gate_rail_stability
@@ -313,14 +311,14 @@ Every figure below comes from the clean-clone `.ci/run` of commit 84e8e2f, taken
      - met
    * - test_mode
      - at least 8
-     - 8
-     - 8
-     - every corner
-     - met; reading errors at most 0.26, 0.78, 0.56 and 0.26 dB at tt, ss_hot, ss_cold and ff_cold
+     - no figure
+     - 3
+     - ss_cold
+     - missed, pending: 5 of 8 codes read within 1 dB at ss_hot (error up to 1.30 dB), 3 of 8 at ss_cold (1.91 dB) and 8 of 8 at ff_cold (0.19 dB); at tt the tone deck's operating point fails and the bench gives no figure
    * - model_agreement
      - at most 3 deg
-     - 0.00002
-     - 0.00003
+     - 0.0005
+     - 0.0008
      - ff_cold
      - met (model against the chain)
    * - logic_bench, flow_setup, flow_hold, flow_violations
@@ -332,17 +330,17 @@ Every figure below comes from the clean-clone `.ci/run` of commit 84e8e2f, taken
    * - gain_spread (stretch)
      - at most 5 dB
      - 10.4
-     - 12.8
+     - 12.9
      - ss_cold
      - missed
    * - fine_range_band (stretch)
      - at least 90 deg
-     - 88.9
-     - 83.9
+     - 89.5
+     - 84.8
      - ss_hot
      - missed
 
-The project's own rows in the same run: gate_rail_startup (vgh at least 0.991 V, at ss_cold, 3 us after a 200 ns vdd ramp), regulator_stability (65.4 deg at ff_cold to 91.4 deg at ss_hot), gain_rail_startup (the gain stage's rail within 0.3 uV of its operating point after 200 ns and 1 ms vcc ramps at every corner), atest_read_delay (at most 0.2 us, 0.098 us at ss_hot), model_turn (the model's turn gap, at most 12 deg, 8.79 deg at ss_cold) and model_sweep (64 of 64 codes of the full test on the model at every corner).
+The project's own rows in the same run: gate_rail_startup (vgh at least 0.991 V, at ss_cold, 3 us after a 200 ns vdd ramp), regulator_stability (52.1 deg at ff_cold to 86.2 deg at ss_hot), gain_rail_startup (the gain stage's rail and vcas within 0.4 uV of their operating points after 200 ns and 1 ms vcc ramps at every corner), gain_rail_headroom (the pass device's Vds above vdss, at least 47.1 mV, at ss_hot, sample 17, over 120 samples), gain_rail_supply_step (the stage's gain moved by a 60 mV vcc step, at most 0.047 dB, at ss_hot, sample 20, over 120 samples), gain_stage_kick (the stage's ringing 5 to 7 ns after a kick into its rails, at most 0.0021 of its first swing, at ss_hot), atest_read_delay (at most 0.2 us, 0.098 us at ss_hot), model_turn (the model's turn gap, at most 12 deg, 8.74 deg at ss_cold) and model_sweep (64 of 64 codes of the full test on the model at every corner).
 
 Area
 ----
@@ -357,7 +355,7 @@ Only the line core is drawn. The rest of the chain is estimated from its netlist
      - Source
    * - line core: 16 units between dummies in four banks at a 60 um pitch, gate and bias resistors, four drivers
      - 11,504
-     - drawn (signoff's line_core.area_um2 in the clean-clone run of commit 84e8e2f)
+     - drawn (signoff's line_core.area_um2)
    * - sequencer, placed and routed with its power ring
      - 20,445
      - the flow's die of 141 by 145 um
